@@ -1,0 +1,63 @@
+* Ustra quiescent current from a supply ramp
+
+* ============================================================================
+* quiescent.sp  Idle supply current and bias nodes after power-up
+* ============================================================================
+
+.include spice/ustra.spice
+.include spice/ustra_bias.spice
+
+.param high_range=1 vccd=1.8
+
+* ---------------------------------------------------------------------------
+* Supplies ramp up together in 1 us
+* ---------------------------------------------------------------------------
+vvdd    vdd   0 pwl(0 0 1u {vdd})
+vvccd   vccd  0 pwl(0 0 1u {vccd})
+vrange  range 0 pwl(0 0 1u {high_range*vccd})
+
+* ---------------------------------------------------------------------------
+* Device under test, inputs terminated, output loaded
+* ---------------------------------------------------------------------------
+rsrc_p  rfin_p 0 50
+rsrc_n  rfin_n 0 50
+xdut    rfin_p rfin_n rfout range vdd vccd 0 ustra
+rload   rfout 0 50
+
+.tran 10n 4u uic
+.save i(vvdd) i(vvccd) v(xdut.vg_drv) v(xdut.vtail) v(xdut.vcas_drv) v(xdut.vg_main)
++ v(xdut.vcas_main) v(xdut.vg_aux) v(xdut.vcas_aux) v(xdut.load_off)
++ v(xdut.xdrv.d_p) v(xdut.xmain.d_p) v(xdut.xaux.d_p) v(xdut.xdrv.tail)
+
+.control
+set num_threads=1
+run
+let isupply = i(vvdd) + i(vvccd)
+meas tran isupply_avg avg isupply from=3u to=4u
+let iq_ma = -1000*isupply_avg
+print iq_ma
+
+* bias nodes at the end of the run
+meas tran vg_drv_v    find v(xdut.vg_drv)    at=4u
+meas tran vtail_v     find v(xdut.vtail)     at=4u
+meas tran vcas_drv_v  find v(xdut.vcas_drv)  at=4u
+meas tran vg_main_v   find v(xdut.vg_main)   at=4u
+meas tran vcas_main_v find v(xdut.vcas_main) at=4u
+meas tran vg_aux_v    find v(xdut.vg_aux)    at=4u
+meas tran vcas_aux_v  find v(xdut.vcas_aux)  at=4u
+meas tran load_off_v  find v(xdut.load_off)  at=4u
+meas tran drv_cs_drain_v  find v(xdut.xdrv.d_p)  at=4u
+meas tran main_cs_drain_v find v(xdut.xmain.d_p) at=4u
+meas tran aux_cs_drain_v  find v(xdut.xaux.d_p)  at=4u
+meas tran drv_tail_v      find v(xdut.xdrv.tail)  at=4u
+
+* settling: worst gate bias error 1 us after the supplies are up, in mV
+let settle_mv = 0
+foreach node vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux
+  meas tran early find v(xdut.$node) at=2u
+  meas tran final find v(xdut.$node) at=4u
+  let error_mv = 1000*abs(early - final)
+  let settle_mv = (settle_mv + error_mv + abs(settle_mv - error_mv))/2
+end
+print settle_mv
+.endc

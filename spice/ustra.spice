@@ -1,0 +1,21 @@
+* ============================================================================
+* ustra.spice  Ustra top level
+* ============================================================================
+
+.subckt ustra rfin_p rfin_n rfout range vdd vccd vss
+
+xbias   vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_off ustra_bias
+xdrv    rfin_p rfin_n drv_p drv_n vg_drv vtail vcas_drv load_off vdd vss ustra_driver
+xmain   drv_p drv_n pa_p pa_n vg_main vcas_main vss ustra_main
+xaux    drv_p drv_n pa_p pa_n vg_aux vcas_aux vss ustra_aux
+xcoils  drv_p drv_n pa_p pa_n rfout vdd vss ustra_coils
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+cw_dp   drv_p vss 40f
+cw_dn   drv_n vss 40f
+cw_pp   pa_p  vss 100f
+cw_pn   pa_n  vss 100f
+
+.ends ustra

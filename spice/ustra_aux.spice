@@ -1,0 +1,49 @@
+* ============================================================================
+* ustra_aux.spice  Class-C auxiliary power stage, differential cascode
+* ============================================================================
+
+.subckt ustra_aux drv_p drv_n pa_p pa_n vg_aux vcas_aux vss
+
+* ---------------------------------------------------------------------------
+* Input DC blocks and gate bias
+* ---------------------------------------------------------------------------
+* 4 pF against about 0.15 pF of gate keeps the divider loss near 0.3 dB
+xcin_p  drv_p g_p  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcin_n  drv_n g_n  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* 6.5 kohm is far above the gate reactance and settles in well under 1 us
+xrg_p   vg_aux g_p  vss sky130_fd_pr__res_high_po w=0.35 l=5.6
+xrg_n   vg_aux g_n  vss sky130_fd_pr__res_high_po w=0.35 l=5.6
+
+* ---------------------------------------------------------------------------
+* Common-source pair
+* ---------------------------------------------------------------------------
+* 48 fingers of 4 um, the unit finger that ustra_replica copies
+xcs_p   d_p g_p vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+xcs_n   d_n g_n vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+
+* ---------------------------------------------------------------------------
+* Cascode pair
+* ---------------------------------------------------------------------------
+* Thick oxide takes the drain peak of twice vdd, 5 times the CS width keeps the CS out of triode at 50 mA
+xcg_p   pa_p vcas_l d_p vss sky130_fd_pr__nfet_g5v0d10v5 w=960 l=0.5 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008
+xcg_n   pa_n vcas_l d_n vss sky130_fd_pr__nfet_g5v0d10v5 w=960 l=0.5 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008
+
+* ---------------------------------------------------------------------------
+* Cascode gate decoupling
+* ---------------------------------------------------------------------------
+xrcas   vcas_aux vcas_l vss sky130_fd_pr__res_high_po w=0.35 l=2.0
+xccas   vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* the series resistor damps the decoupling loop, about 20 ohm
+xrcd    cas_rc vss vss sky130_fd_pr__res_high_po w=30 l=0.5
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+cw_gp   g_p  vss 30f
+cw_gn   g_n  vss 30f
+cw_dp   d_p  vss 40f
+cw_dn   d_n  vss 40f
+cw_pp   pa_p vss 80f
+cw_pn   pa_n vss 80f
+
+.ends ustra_aux

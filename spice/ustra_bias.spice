@@ -1,0 +1,165 @@
+* ============================================================================
+* ustra_bias.spice  Replica bias generator with range decoder
+* ============================================================================
+
+* vccd is not used inside. RANGE only drives a thick-oxide gate, so no
+* vccd-side logic is needed.
+.subckt ustra_bias vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_off
+
+* ----------------------------------------------------------------------------
+* Range level shifter
+* ----------------------------------------------------------------------------
+* full vdd drive even at vccd 1.62 V
+XMshift_pull     shift_out  range      vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* weak load, about 1.6 uA in high range
+XMshift_load     shift_out  vss        vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* small inverters, they only drive switch gates
+XMhigh_pull_up   high_range shift_out  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMhigh_pull_down high_range shift_out  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XMlow_pull_up    low_range  high_range vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMlow_pull_down  low_range  high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* own inverter for the driver load switches
+XMload_pull_up   load_off   high_range vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMload_pull_down load_off   high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+
+* ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+* about 20 uA at 3.3 V
+XRreference vdd           reference_top  vss sky130_fd_pr__res_high_po w=0.69 l=242.69
+* cuts the vdd slope of the copies
+XRpeaking   reference_top reference_gate vss sky130_fd_pr__res_high_po w=1.41 l=20.47
+* moderate inversion at 20 uA
+XMreference reference_gate reference_top  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20   l=2 nf=2 ad=2.9   as=5.8   pd=20.58 ps=41.16
+* about 9 uA peaking share
+XMcopy_main mirror_main    reference_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=28.8 l=2 nf=2 ad=4.176 as=8.352 pd=29.38 ps=58.76
+* about 12 uA vdd share
+XRplain mirror_main vss vss sky130_fd_pr__res_high_po w=0.69 l=361.41
+* 1 uA/um
+XMmirror_main  mirror_main  mirror_main    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9  as=4.35 pd=21.16 ps=31.74
+* about 6 uA into the second peaking stage
+XMcopy_cascode cascode_peak reference_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+
+* ----------------------------------------------------------------------------
+* Cascode reference current
+* ----------------------------------------------------------------------------
+* peak of the second stage, set for the flattest vcas from 3.0 to 3.6 V
+XRcascode_peak peak_top cascode_peak vss sky130_fd_pr__res_high_po w=1.41 l=85.5
+* wide, low density
+XMpeak              peak_top          cascode_peak      vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* same as peak, about 1 uA out
+XMpeak_copy         cascode_reference peak_top          vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* long for low output conductance
+XMcascode_reference cascode_reference cascode_reference vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* 12 times up to about 12 uA
+XMcascode_copy      mirror_cascode    cascode_reference vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* 0.25 uA/um, low drop under vcas_drv at 3.0 V
+XMmirror_cascode    mirror_cascode    mirror_cascode    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=4 nf=8 ad=6.96 as=8.7  pd=50.32 ps=62.9
+
+* ----------------------------------------------------------------------------
+* Replica feeds
+* ----------------------------------------------------------------------------
+* 2 mA main stage in the low range
+XMmain_low     vg_main     mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.6   l=1   nf=3  ad=3.016   as=3.016   pd=21.96    ps=21.96
+* rest of 8 mA main stage plus the aux ladder current
+XMmain_high    main_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=82.4 l=1 nf=14 ad=11.948 as=13.6549 pd=86.46 ps=98.8114
+* 1.4 mA tail in the low range
+XMtail_low     vtail       mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=24.5 l=1 nf=5 ad=4.263 as=4.263 pd=31.14 ps=31.14
+* rest of the 5 mA tail
+XMtail_high    tail_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=63.1 l=1 nf=11 ad=9.9813 as=9.9813 pd=72.3164 ps=72.3164
+* driver finger current, 1.5 times a tail finger's
+XMdrive_low    vg_drv      mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=36.75 l=1 nf=7 ad=6.09 as=6.09 pd=44.32 ps=44.32
+* same at 5 mA
+XMdrive_high   drive_boost mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=94.65 l=1 nf=16 ad=13.7242 as=15.4398 pd=99.29 ps=111.7013
+* range switches, low drop at full current
+XMmain_switch  vg_main     low_range   main_boost  vdd sky130_fd_pr__pfet_g5v0d10v5 w=10     l=0.5 nf=2  ad=1.45    as=2.9     pd=10.58    ps=21.16
+XMtail_switch  vtail       low_range   tail_boost  vdd sky130_fd_pr__pfet_g5v0d10v5 w=10     l=0.5 nf=2  ad=1.45    as=2.9     pd=10.58    ps=21.16
+XMdrive_switch vg_drv      low_range   drive_boost vdd sky130_fd_pr__pfet_g5v0d10v5 w=10     l=0.5 nf=2  ad=1.45    as=2.9     pd=10.58    ps=21.16
+
+* ----------------------------------------------------------------------------
+* Cascode feeds
+* ----------------------------------------------------------------------------
+* main cascode at its high-range density in both ranges, so vcas_main settles fast
+XMcascode_main         vcas_main            mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200.4 l=4 nf=14 ad=29.058 as=33.2091 pd=204.46 ps=233.6686
+* driver cascode at its high-range density in both ranges, same reason
+XMcascode_drive        vcas_drv             mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=125 l=4 nf=26 ad=18.125 as=19.5192 pd=132.54 ps=142.7354
+* main high-range density, three replica fingers to settle within 1 us
+XMcascode_aux          vcas_aux             mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=213.6 l=4 nf=24 ad=30.972 as=33.553 pd=220.56 ps=238.94
+* about 20 uA, holds the foot across the range change
+XMfoot_main            cascode_main_source  mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80    l=4   nf=10 ad=11.6   as=13.92   pd=82.9   ps=99.48
+* about 30 uA, same
+XMfoot_drive           cascode_drive_source mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=120   l=4   nf=12 ad=17.4   as=20.3    pd=123.48 ps=144.06
+
+* ----------------------------------------------------------------------------
+* Replica
+* ----------------------------------------------------------------------------
+Xreplica vss vg_main vtail vg_drv drive_foot vcas_main cascode_main_source
++ vcas_drv cascode_drive_source vcas_aux cascode_aux_source ustra_replica
+
+* ----------------------------------------------------------------------------
+* Driver tail node
+* ----------------------------------------------------------------------------
+* tail node near 0.32 V at 5 mA
+XRfoot_high drive_foot foot_low vss sky130_fd_pr__res_high_po w=2.85 l=17.15
+* tail node near 0.24 V at 1.4 mA
+XRfoot_low  foot_low   vss      vss sky130_fd_pr__res_high_po w=2.85 l=30.3
+* well below 2 kohm when on
+XMfoot_switch foot_low high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* ----------------------------------------------------------------------------
+* Cascode stacks
+* ----------------------------------------------------------------------------
+* main CS drain 0.88 to 0.96 V at tt
+XMcascode_main_foot cascode_main_source cascode_main_source cascode_main_trim vss sky130_fd_pr__nfet_g5v0d10v5 w=75 l=1 nf=4 ad=10.875 as=16.3125 pd=76.16 ps=114.24
+* main trim
+XRcascode_main_trim cascode_main_trim vss vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+* driver CS drain 0.88 to 0.93 V at tt
+XMcascode_drive_foot cascode_drive_source cascode_drive_source cascode_drive_trim vss sky130_fd_pr__nfet_g5v0d10v5 w=180 l=1 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+* driver trim
+XRcascode_drive_trim cascode_drive_trim vss              vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+* aux trim
+XRcascode_aux_trim   cascode_aux_source cascode_aux_foot vss sky130_fd_pr__res_high_po w=2.85 l=7.51
+* aux CS drain near 1.0 V at its class-C current
+XMcascode_aux_foot  cascode_aux_foot cascode_aux_foot vss                vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+* small against 5 kohm
+XMcascode_aux_short cascode_aux_foot low_range        cascode_aux_bypass vss sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5 nf=1  ad=1.16 as=1.16 pd=8.58   ps=8.58
+* keeps vcas_aux above 1.1 V at ff in low range
+XRcascode_aux_bypass cascode_aux_bypass vss vss sky130_fd_pr__res_high_po w=1.41 l=6.03
+
+* ----------------------------------------------------------------------------
+* Aux gate ladder
+* ----------------------------------------------------------------------------
+* small against the ladder
+XMaux_connect vg_main high_range aux_top vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vg_aux at 0.64 of vg_main, about 29 uA for settling
+XRaux_upper aux_top vg_aux vss sky130_fd_pr__res_high_po w=1.41 l=30.9
+XRaux_lower vg_aux  vss    vss sky130_fd_pr__res_high_po w=1.41 l=100.7
+* small, no current when on
+XMaux_ground vg_aux low_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* Decoupling
+* ----------------------------------------------------------------------------
+* about 9 pF on each diode node
+XCvg_main_1   vg_main   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_main_2   vg_main   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_main_3   vg_main   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_main_4   vg_main   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_main_5   vg_main   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvtail_1     vtail     vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvtail_2     vtail     vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvtail_3     vtail     vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvtail_4     vtail     vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvtail_5     vtail     vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_drv_1    vg_drv    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_drv_2    vg_drv    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_drv_3    vg_drv    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_drv_4    vg_drv    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvg_drv_5    vg_drv    vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* the aux stage input caps add about 8 pF
+XCvg_aux_1    vg_aux    vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCvcas_main_1 vcas_main vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCvcas_drv_1  vcas_drv  vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCvcas_aux_1  vcas_aux  vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+.ends ustra_bias

@@ -1,0 +1,47 @@
+* ============================================================================
+* ustra_coils.spice  Interstage coil and combining transformer, lumped
+* ============================================================================
+* Magic extracts no inductance, so these windings stay lumped and outside the
+* drawn core. Each winding has a series loss for a Q of 10 at 2.44 GHz.
+* lint tunes the power-stage gates and driver drains to 2.44 GHz. lpri and
+* lsec were set in the high-range drive sweep at tt for P1dB and PAE, with
+* the drain capacitance tuning the primary. csec_w gives 1.64 pF, which
+* resonates lsec at 2.44 GHz.
+
+.subckt ustra_coils drv_p drv_n pa_p pa_n rfout vdd vss
++ lint=4.12n kint=0.6 lpri=1.8n kpri=0.6 lsec=2.6n ksec=0.716 csec_w=28.6
+
+* ---------------------------------------------------------------------------
+* Interstage centre-tapped coil
+* ---------------------------------------------------------------------------
+lint_p  drv_p int_p {lint}
+rint_p  int_p vdd   {lint*1.533e9}
+lint_n  drv_n int_n {lint}
+rint_n  int_n vdd   {lint*1.533e9}
+kint    lint_p lint_n {-kint}
+
+* ---------------------------------------------------------------------------
+* Combining transformer
+* ---------------------------------------------------------------------------
+* Primary halves from each drain to the vdd centre tap. kpri couples the
+* halves, and ksec gives 0.8 between the whole primary and the secondary.
+lpri_p  pa_p pri_p {lpri}
+rpri_p  pri_p vdd  {lpri*1.533e9}
+lpri_n  pa_n pri_n {lpri}
+rpri_n  pri_n vdd  {lpri*1.533e9}
+lsec    sec_a sec_b {lsec}
+rsec    sec_b vss  {lsec*1.533e9}
+kpp     lpri_p lpri_n {-kpri}
+kps_p   lpri_p lsec   {ksec}
+kps_n   lpri_n lsec   {-ksec}
+
+* series MIM tunes out the secondary reactance
+xcsec   sec_a rfout sky130_fd_pr__cap_mim_m3_1 w={csec_w} l={csec_w}
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+cw_ct   vdd   vss 50f
+cw_out  rfout vss 50f
+
+.ends ustra_coils

@@ -1,0 +1,70 @@
+* ============================================================================
+* ustra_driver.spice  Differential cascode driver with tail source
+* ============================================================================
+
+.subckt ustra_driver rfin_p rfin_n drv_p drv_n vg_drv vtail vcas_drv load_off vdd vss
+
+* ---------------------------------------------------------------------------
+* Split input termination
+* ---------------------------------------------------------------------------
+* two halves of 100 ohm to a decoupled midpoint, so common mode is damped too
+xrt_p   rfin_p term_mid vss sky130_fd_pr__res_high_po w=12 l=0.55
+xrt_n   rfin_n term_mid vss sky130_fd_pr__res_high_po w=12 l=0.55
+xct     term_mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---------------------------------------------------------------------------
+* Input DC blocks and gate bias
+* ---------------------------------------------------------------------------
+xcin_p  rfin_p g_p  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcin_n  rfin_n g_n  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrg_p   vg_drv g_p  vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrg_n   vg_drv g_n  vss sky130_fd_pr__res_high_po w=0.35 l=9
+
+* ---------------------------------------------------------------------------
+* Common-source pair and tail
+* ---------------------------------------------------------------------------
+* 16 fingers of 4 um keep the pair near moderate inversion for gm at 3 mA a side
+xcs_p   d_p g_p tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xcs_n   d_n g_n tail vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* long tail fingers for output resistance, wide for a low saturation voltage
+xtail   tail vtail vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.9 ps=214.5
+
+* ---------------------------------------------------------------------------
+* Cascode pair
+* ---------------------------------------------------------------------------
+* wide for a small Vgs, so a low cascode gate still leaves the CS saturated
+xcg_p   drv_p vcas_l d_p vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=0.5 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
+xcg_n   drv_n vcas_l d_n vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=0.5 nf=16 ad=27.84 as=31.32 pd=196.6 ps=221.2
+
+* ---------------------------------------------------------------------------
+* Cascode gate decoupling
+* ---------------------------------------------------------------------------
+xrcas   vcas_drv vcas_l vss sky130_fd_pr__res_high_po w=0.35 l=2.0
+xccas   vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrcd    cas_rc vss vss sky130_fd_pr__res_high_po w=10 l=0.5
+
+* ---------------------------------------------------------------------------
+* Switched interstage load
+* ---------------------------------------------------------------------------
+* Halves of the parallel load go to a decoupled midpoint through pMOS switches.
+* The low range opens them, so the coil alone loads the pair and a small tail
+* still swings the power-stage gates. Switch sources sit at vdd, so only a
+* pMOS with its gate at vss turns on there.
+xrl_p   drv_p sw_p vss sky130_fd_pr__res_high_po w=2 l=0.8
+xrl_n   drv_n sw_n vss sky130_fd_pr__res_high_po w=2 l=0.8
+xsw_p   sw_p load_off load_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.16 ps=106.5
+xsw_n   sw_n load_off load_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.16 ps=106.5
+xcload  load_mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+cw_ip   rfin_p vss 30f
+cw_in   rfin_n vss 30f
+cw_gp   g_p  vss 10f
+cw_gn   g_n  vss 10f
+cw_tl   tail vss 10f
+cw_dp   drv_p vss 30f
+cw_dn   drv_n vss 30f
+
+.ends ustra_driver

@@ -1,0 +1,103 @@
+# Ustra
+
+Ustra is the 2.4 GHz transmit power amplifier of a low-power radio SoC in
+SKY130. It uses uneven bias: a class-AB main stage and a class-C auxiliary
+stage, whose gates sit below threshold, sum their drain currents in one
+current-mode combining transformer. A differential cascode driver with a tail
+source feeds both stages, and a replica bias generator sets every gate and
+cascode voltage. A static RANGE pin selects the high range, where both power
+stages run, or the low range, where the auxiliary stage is off and the main
+and driver bias are lowered for short links.
+
+## 1 Block diagram
+
+```
+               ustra_driver              ustra_coils        ustra_main (class AB)        ustra_coils
+ rfin_p/n ── term + CS + cascode ── drv_p/n ── L_int ──┬── DC block ── CS + cascode ──┬── pa_p/n ── T_comb ── C_s ── rfout
+             tail, switched load              (ct vdd) └── DC block ── CS + cascode ──┘  (ct vdd)             (50 ohm)
+                                                          ustra_aux (class C)
+                  ▲ vg_drv vtail vcas_drv load_off    ▲ vg_main vcas_main   ▲ vg_aux vcas_aux
+                  └───────────── ustra_bias (ustra_replica, references, RANGE level shifter) ── range
+```
+
+Each block is one hand-written SPICE subcircuit in `spice/`. The coils and
+the transformer are lumped coupled inductors with a Q of 10 at 2.44 GHz and
+stay outside the drawn core.
+
+## 2 Ports
+
+The top-level subcircuit `ustra` (`spice/ustra.spice`) has these ports.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| rfin_p, rfin_n | input | AC coupled | Differential RF input, 100 ohm termination split to a decoupled midpoint |
+| rfout | output | 50 ohm | Single-ended RF output of the tuned transformer secondary |
+| range | input | vccd CMOS, static | 1 selects the high range, 0 the low range |
+| vdd | supply | 3.0 to 3.6 V | PA supply, coil centre taps, bias references |
+| vccd | supply | 1.62 to 1.98 V | Logic level of RANGE |
+| vss | ground | 0 V | Ground and substrate |
+
+## 3 Results
+
+The table below is copied from `spec/table.md` of the whole
+`signoff run signoff/ustra.toml` made on this tree on 2026-12-21, which ended
+in `SIGNOFF OPEN`. Every figure comes from the schematic: transistor netlists
+of the kit's devices with estimated wire loads, at the five corners of the
+locked limits. No block is drawn yet, so the three rows that name the
+extracted core are judged on the schematic, and the model rows are not
+measured. The rows cm_decay, aux_off_low and bias_settle are the project's
+own. What is open is listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical | at least 6 | 11.235 | dBm | tt | 11.235 | 11.235 | met on the schematic |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors | at least 6 | 9.1343 | dBm | ss_hot | 9.1343 | 14.041 | met on the schematic |
+| High-range transducer gain at 2.44 GHz, extracted core | at least 16 | 18.521 | dB | ss_hot high_range=1 | 18.521 | 23.994 | met on the schematic |
+| High-range output P1dB, extracted core | at least 13 | 14.986 | dBm | ss_cold high_range=1 | 14.986 | 17.671 | met on the schematic |
+| High-range PAE at P1dB, extracted core | at least 12 | 32.852 | % | ss_cold high_range=1 | 32.852 | 35.595 | met on the schematic |
+| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep | at most 1.8 | 1.6544 | V | ff_hot high_range=1 | 1.5258 | 1.6544 | met on the schematic |
+| Low-range PAE at 6 dBm output, transistors | at least 8 | 10.105 | % | ff_hot high_range=0 | 10.105 | 12.909 | met on the schematic |
+| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep | at most 1.8 | 1.4701 | V | ss_hot high_range=0 | 1.4068 | 1.4701 | met on the schematic |
+| High-range quiescent supply current, typical, 10 mismatch samples, transistors | at most 45 | 14.894 | mA | tt high_range=1 sample 5 | 13.545 | 14.894 | met on the schematic |
+| Low-range quiescent supply current, typical, transistors | at most 10 | 4.0114 | mA | tt high_range=0 | 4.0114 | 4.0114 | met on the schematic (stretch) |
+| High-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 13568 |  | ff_cold high_range=1 | 13568 | 19505 | met on the schematic |
+| High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12945 |  | ss_hot high_range=1 | 0.11557 | 0.12945 | met on the schematic |
+| Low-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 11309 |  | ff_cold high_range=0 | 11309 | 39685 | met on the schematic |
+| Low-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12312 |  | ss_hot high_range=0 | 0.10961 | 0.12312 | met on the schematic |
+| Model output power against the extracted core at the high-range P1dB drive, magnitude | at most 0.5 |  | dB |  |  |  | not measured |
+| High-range IMD3 at 6 dBm total output, tones 5 MHz apart, from the model | at most -25 |  | dBc |  |  |  | not measured |
+| High-range PAE 6 dB below P1dB, from the model | at least 10 |  | % |  |  |  | not measured (stretch) |
+| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 91.458 | dB | ff_cold high_range=1 | 91.458 | 111.35 | met on the schematic |
+| Auxiliary stage mean current over the whole low-range drive sweep, transistors | at most 0.1 | 0.34749 | mA | ff_hot high_range=0 | 1.8205e-05 | 0.34749 | missed on the schematic |
+| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 6.487 | mV | ss_cold high_range=1 | 0.0002 | 6.487 | met on the schematic |
+
+## 4 Use
+
+The project needs ngspice, Python 3 with numpy and pytest, and the machine's
+sign-off command `signoff`, which judges every row of the specification over
+the corners. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which `make check` prints.
+
+Set up and run the main job, the high-range drive sweep at the typical corner:
+
+    python3 -m pip install numpy pytest && make typical RANGE=high
+
+Run the tests and the whole sign-off, as CI does:
+
+    make check
+
+`make corners RANGE=low` repeats the sweep at the four outer corners. The
+targets `make core`, `make model`, `make twotone` and `make datasheet` are not
+built yet and fail with a message.
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One subcircuit a block |
+| benches/ | ngspice decks named after the benches of `signoff/ustra.toml` |
+| python/ustra_measure/ | Tone, P1dB, PAE and IMD3 measurements in numpy |
+| tests/ | pytest tests of the measurements |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Design review table and notes on design failures |
