@@ -54,7 +54,7 @@ unless it says otherwise.
      - Low-range PAE at 6 dBm output falls below 8 % at ff and 3.6 V.
      - serious
      - Main stage near class B in the low range, driver tail cut to about
-       1.4 mA, and the interstage load resistor switched out so the coil
+       1.1 mA, and the interstage load resistor switched out so the coil
        alone loads the driver.
      - pae_6dbm_low at every corner; the sweep prints the current of each
        block at 6 dBm output.
@@ -88,17 +88,17 @@ unless it says otherwise.
        slow corners with a resistively loaded interstage.
      - serious
      - Interstage load resistor switched out in the low range by pMOS
-       g5v0d10v5 switches, so a tail of about 1.4 mA still gives the swing.
+       g5v0d10v5 switches, so a tail of about 1.1 mA still gives the swing.
      - pae_6dbm_low at ss_hot and ss_cold.
    * - N2
      - The auxiliary stage can conduct in the low range, and no row sees it.
      - serious
      - Auxiliary gate bias tied to vss in the low range, cascode gate lowered
-       to about 1.2 V. Still open: 0.35 mA at ff_hot, where the low-range
-       tail swings the grounded gates above threshold.
+       to about 1.2 V, and the low-range tail set so its bounded swing keeps
+       the grounded gates below the ff threshold.
      - Own row aux_off_low (sweep bench, mean auxiliary current over the whole
-       low-range sweep, at most 0.1 mA) at every corner; listed in
-       signoff/pending.
+       low-range sweep, at most 0.1 mA) at every corner, and the planted
+       fault aux_bias_short, which it catches.
    * - N3
      - Cascode gates charge their decoupling from feeds of a few microamperes
        and were not settled 1 us after power-up, most of all in the low range

@@ -63,14 +63,14 @@ XMmirror_cascode    mirror_cascode    mirror_cascode    vdd vdd sky130_fd_pr__pf
 XMmain_low     vg_main     mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.6   l=1   nf=3  ad=3.016   as=3.016   pd=21.96    ps=21.96
 * rest of 8 mA main stage plus the aux ladder current
 XMmain_high    main_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=82.4 l=1 nf=14 ad=11.948 as=13.6549 pd=86.46 ps=98.8114
-* 1.4 mA tail in the low range
-XMtail_low     vtail       mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=24.5 l=1 nf=5 ad=4.263 as=4.263 pd=31.14 ps=31.14
+* 1.1 mA tail in the low range, low enough that the grounded aux gates stay off at ff
+XMtail_low     vtail       mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=19.25 l=1 nf=4 ad=2.7912 as=4.1869 pd=20.41 ps=30.615
 * rest of the 5 mA tail
-XMtail_high    tail_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=63.1 l=1 nf=11 ad=9.9813 as=9.9813 pd=72.3164 ps=72.3164
+XMtail_high    tail_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=68.35 l=1 nf=12 ad=9.9107 as=11.5625 pd=71.83 ps=83.8017
 * driver finger current, 1.5 times a tail finger's
-XMdrive_low    vg_drv      mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=36.75 l=1 nf=7 ad=6.09 as=6.09 pd=44.32 ps=44.32
+XMdrive_low    vg_drv      mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=28.9 l=1 nf=5 ad=5.0286 as=5.0286 pd=36.42 ps=36.42
 * same at 5 mA
-XMdrive_high   drive_boost mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=94.65 l=1 nf=16 ad=13.7242 as=15.4398 pd=99.29 ps=111.7013
+XMdrive_high   drive_boost mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=102.5 l=1 nf=18 ad=14.8625 as=16.5139 pd=107.72 ps=119.6889
 * range switches, low drop at full current
 XMmain_switch  vg_main     low_range   main_boost  vdd sky130_fd_pr__pfet_g5v0d10v5 w=10     l=0.5 nf=2  ad=1.45    as=2.9     pd=10.58    ps=21.16
 XMtail_switch  vtail       low_range   tail_boost  vdd sky130_fd_pr__pfet_g5v0d10v5 w=10     l=0.5 nf=2  ad=1.45    as=2.9     pd=10.58    ps=21.16
@@ -101,8 +101,8 @@ Xreplica vss vg_main vtail vg_drv drive_foot vcas_main cascode_main_source
 * ----------------------------------------------------------------------------
 * tail node near 0.32 V at 5 mA
 XRfoot_high drive_foot foot_low vss sky130_fd_pr__res_high_po w=2.85 l=17.15
-* tail node near 0.24 V at 1.4 mA
-XRfoot_low  foot_low   vss      vss sky130_fd_pr__res_high_po w=2.85 l=30.3
+* tail node near 0.24 V at 1.1 mA
+XRfoot_low  foot_low   vss      vss sky130_fd_pr__res_high_po w=2.85 l=44.10
 * well below 2 kohm when on
 XMfoot_switch foot_low high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

@@ -2,13 +2,13 @@ Auxiliary stage conducting in the low range
 ===========================================
 
 The low range ties the auxiliary gate bias to vss, so the stage should carry
-no current. Across the low-range drive sweep the auxiliary mean current stays
-below 0.02 mA at tt, ss_hot and ss_cold, but reaches 0.08 mA at ff_cold and
-0.3 mA at ff_hot. At ff the low-range tail current is about 40 % above its
+no current. With a low-range tail of 1.4 mA at tt, the auxiliary mean current
+across the low-range drive sweep stayed below 0.02 mA at tt, ss_hot and
+ss_cold, but reached 0.08 mA at ff_cold and 0.3 mA at ff_hot. At ff the low-range tail current is about 40 % above its
 typical value, the interstage swing grows with it, and at +5 dBm drive the
 grounded auxiliary gates swing above the low ff threshold.
 
-The attempts so far are recorded below. The row aux_off_low stays open.
+The attempts are recorded below. The third one met the row.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,15 @@ The attempts so far are recorded below. The row aux_off_low stays open.
      - vcas_aux lowered further to 1.0 V, the least that keeps the cascode
        gate-to-drain voltage within 5.5 V at the drain peak
      - 0.277 mA
+   * - 3
+     - vcas_aux back at about 1.2 V, low-range tail cut from 1.4 mA to 1.1 mA
+       at tt, so the tail-bounded swing no longer reaches the ff threshold
+     - 0.080 mA
 
 The cascode does not block the current, because its gate still has about
-1 V of drive once the auxiliary drain is pulled down. The fix has to limit
-the gate swing itself, for example a low-range tail current that does not
-rise at ff.
+1 V of drive once the auxiliary drain is pulled down, so the fix limits the
+gate swing itself. The same tail must still swing the main gates far enough
+for 6 dBm at ss_hot, where 1.0 mA gave only 6.5 % PAE at 6 dBm and 1.1 mA
+gives 10.2 %. Both figures come from the schematic drive sweep. The margins
+at ss_hot and ff_hot are small, and a low-range tail reference that does not
+rise at ff would widen them.

@@ -9,6 +9,6 @@ its 30 % of bias current.
 
 The halves of the interstage load now reach their decoupled midpoint through
 pMOS g5v0d10v5 switches, which the low range opens. The coil alone then loads
-the pair, its impedance is several times higher, and a tail of about 1.4 mA
+the pair, its impedance is several times higher, and a tail of about 1.1 mA
 gives the swing. The tail current still bounds the power-stage gate swing at
 the top of the drive sweep.

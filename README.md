@@ -46,30 +46,31 @@ of the kit's devices with estimated wire loads, at the five corners of the
 locked limits. No block is drawn yet, so the three rows that name the
 extracted core are judged on the schematic, and the model rows are not
 measured. The rows cm_decay, aux_off_low and bias_settle are the project's
-own. What is open is listed in `signoff/pending`.
+own, and the planted fault aux_bias_short was caught by aux_off_low in the
+same run. What is open is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical | at least 6 | 11.235 | dBm | tt | 11.235 | 11.235 | met on the schematic |
-| Output power at -10 dBm available input, high range, from supply ramp, transistors | at least 6 | 9.1343 | dBm | ss_hot | 9.1343 | 14.041 | met on the schematic |
-| High-range transducer gain at 2.44 GHz, extracted core | at least 16 | 18.521 | dB | ss_hot high_range=1 | 18.521 | 23.994 | met on the schematic |
-| High-range output P1dB, extracted core | at least 13 | 14.986 | dBm | ss_cold high_range=1 | 14.986 | 17.671 | met on the schematic |
-| High-range PAE at P1dB, extracted core | at least 12 | 32.852 | % | ss_cold high_range=1 | 32.852 | 35.595 | met on the schematic |
-| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep | at most 1.8 | 1.6544 | V | ff_hot high_range=1 | 1.5258 | 1.6544 | met on the schematic |
-| Low-range PAE at 6 dBm output, transistors | at least 8 | 10.105 | % | ff_hot high_range=0 | 10.105 | 12.909 | met on the schematic |
-| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep | at most 1.8 | 1.4701 | V | ss_hot high_range=0 | 1.4068 | 1.4701 | met on the schematic |
-| High-range quiescent supply current, typical, 10 mismatch samples, transistors | at most 45 | 14.894 | mA | tt high_range=1 sample 5 | 13.545 | 14.894 | met on the schematic |
-| Low-range quiescent supply current, typical, transistors | at most 10 | 4.0114 | mA | tt high_range=0 | 4.0114 | 4.0114 | met on the schematic (stretch) |
-| High-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 13568 |  | ff_cold high_range=1 | 13568 | 19505 | met on the schematic |
-| High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12945 |  | ss_hot high_range=1 | 0.11557 | 0.12945 | met on the schematic |
-| Low-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 11309 |  | ff_cold high_range=0 | 11309 | 39685 | met on the schematic |
-| Low-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12312 |  | ss_hot high_range=0 | 0.10961 | 0.12312 | met on the schematic |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical | at least 6 | 11.221 | dBm | tt | 11.221 | 11.221 | met on the schematic |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors | at least 6 | 9.1182 | dBm | ss_hot | 9.1182 | 14.031 | met on the schematic |
+| High-range transducer gain at 2.44 GHz, extracted core | at least 16 | 18.511 | dB | ss_hot high_range=1 | 18.511 | 23.987 | met on the schematic |
+| High-range output P1dB, extracted core | at least 13 | 14.968 | dBm | ss_cold high_range=1 | 14.968 | 17.669 | met on the schematic |
+| High-range PAE at P1dB, extracted core | at least 12 | 32.806 | % | ss_cold high_range=1 | 32.806 | 35.583 | met on the schematic |
+| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep | at most 1.8 | 1.6538 | V | ff_hot high_range=1 | 1.525 | 1.6538 | met on the schematic |
+| Low-range PAE at 6 dBm output, transistors | at least 8 | 10.221 | % | ss_hot high_range=0 | 10.221 | 12.302 | met on the schematic |
+| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep | at most 1.8 | 1.4645 | V | ss_hot high_range=0 | 1.3641 | 1.4645 | met on the schematic |
+| High-range quiescent supply current, typical, 10 mismatch samples, transistors | at most 45 | 14.882 | mA | tt high_range=1 sample 5 | 13.528 | 14.882 | met on the schematic |
+| Low-range quiescent supply current, typical, transistors | at most 10 | 3.7077 | mA | tt high_range=0 | 3.7077 | 3.7077 | met on the schematic (stretch) |
+| High-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 13586 |  | ff_cold high_range=1 | 13586 | 19548 | met on the schematic |
+| High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12943 |  | ss_hot high_range=1 | 0.11556 | 0.12943 | met on the schematic |
+| Low-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 13824 |  | ff_cold high_range=0 | 13824 | 50388 | met on the schematic |
+| Low-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12189 |  | ss_hot high_range=0 | 0.10813 | 0.12189 | met on the schematic |
 | Model output power against the extracted core at the high-range P1dB drive, magnitude | at most 0.5 |  | dB |  |  |  | not measured |
 | High-range IMD3 at 6 dBm total output, tones 5 MHz apart, from the model | at most -25 |  | dBc |  |  |  | not measured |
 | High-range PAE 6 dB below P1dB, from the model | at least 10 |  | % |  |  |  | not measured (stretch) |
-| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 91.458 | dB | ff_cold high_range=1 | 91.458 | 111.35 | met on the schematic |
-| Auxiliary stage mean current over the whole low-range drive sweep, transistors | at most 0.1 | 0.34749 | mA | ff_hot high_range=0 | 1.8205e-05 | 0.34749 | missed on the schematic |
-| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 6.487 | mV | ss_cold high_range=1 | 0.0002 | 6.487 | met on the schematic |
+| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 91.458 | dB | ff_cold high_range=1 | 91.458 | 117.49 | met on the schematic |
+| Auxiliary stage mean current over the whole low-range drive sweep, transistors | at most 0.1 | 0.079906 | mA | ff_hot high_range=0 | 6.8933e-07 | 0.079906 | met on the schematic |
+| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 6.472 | mV | ss_cold high_range=1 | 0.0002 | 6.472 | met on the schematic |
 
 ## 4 Use
 
