@@ -16,7 +16,7 @@ else
 $(error RANGE must be high or low)
 endif
 
-FIGURES := 'gain_db|op1db_dbm|ip1db_dbm|pae_p1db_pct|pae_6dbm_pct|psat_dbm|vmax_nfet_v|iaux_mean_ma|^row|Not a sign-off'
+FIGURES := '^ *(gain_db|op1db_dbm|ip1db_dbm|pae_p1db_pct|pae_6dbm_pct|psat_dbm|vmax_nfet_v|iaux_mean_ma)=|Not a sign-off'
 
 .PHONY: typical corners test check core model twotone datasheet clean
 

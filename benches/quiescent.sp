@@ -1,4 +1,4 @@
-* Ustra quiescent current from a supply ramp
+* Ustra quiescent current from a supply ramp, then a RANGE change
 
 * ============================================================================
 * quiescent.sp  Idle supply current and bias nodes after power-up
@@ -10,11 +10,11 @@
 .param high_range=1 vccd=1.8
 
 * ---------------------------------------------------------------------------
-* Supplies ramp up together in 1 us
+* Supplies ramp up together in 1 us, RANGE flips at 4 us
 * ---------------------------------------------------------------------------
 vvdd    vdd   0 pwl(0 0 1u {vdd})
 vvccd   vccd  0 pwl(0 0 1u {vccd})
-vrange  range 0 pwl(0 0 1u {high_range*vccd})
+vrange  range 0 pwl(0 0 1u {high_range*vccd} 4u {high_range*vccd} 4.001u {(1 - high_range)*vccd})
 
 * ---------------------------------------------------------------------------
 * Device under test, inputs terminated, output loaded
@@ -24,7 +24,7 @@ rsrc_n  rfin_n 0 50
 xdut    rfin_p rfin_n rfout range vdd vccd 0 ustra
 rload   rfout 0 50
 
-.tran 10n 4u uic
+.tran 10n 7u uic
 .save i(vvdd) i(vvccd) v(xdut.vg_drv) v(xdut.vtail) v(xdut.vcas_drv) v(xdut.vg_main)
 + v(xdut.vcas_main) v(xdut.vg_aux) v(xdut.vcas_aux) v(xdut.load_off)
 + v(xdut.xdrv.d_p) v(xdut.xmain.d_p) v(xdut.xaux.d_p) v(xdut.xdrv.tail)
@@ -37,7 +37,7 @@ meas tran isupply_avg avg isupply from=3u to=4u
 let iq_ma = -1000*isupply_avg
 print iq_ma
 
-* bias nodes at the end of the run
+* bias nodes just before RANGE flips
 meas tran vg_drv_v    find v(xdut.vg_drv)    at=4u
 meas tran vtail_v     find v(xdut.vtail)     at=4u
 meas tran vcas_drv_v  find v(xdut.vcas_drv)  at=4u
@@ -60,4 +60,14 @@ foreach node vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux
   let settle_mv = (settle_mv + error_mv + abs(settle_mv - error_mv))/2
 end
 print settle_mv
+
+* the same 1 us after RANGE flips, against the other range's settled value
+let range_settle_mv = 0
+foreach node vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux
+  meas tran early find v(xdut.$node) at=5u
+  meas tran final find v(xdut.$node) at=7u
+  let error_mv = 1000*abs(early - final)
+  let range_settle_mv = (range_settle_mv + error_mv + abs(range_settle_mv - error_mv))/2
+end
+print range_settle_mv
 .endc

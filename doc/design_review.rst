@@ -107,6 +107,6 @@ unless it says otherwise.
      - Main and driver cascode feeds no longer switch with the range, the
        auxiliary cascode replica runs at three times its current, and the
        bias-side decoupling was halved.
-     - Own row bias_settle (quiescent bench, every gate and cascode bias
-       within 10 mV 1 us after the ramp) at every corner in both ranges, and
-       the function rows.
+     - Own rows bias_settle and range_settle (quiescent bench, every gate and
+       cascode bias within 10 mV 1 us after the supply ramp and 1 us after
+       RANGE flips) at every corner from both ranges, and the function rows.

@@ -45,7 +45,7 @@ in `SIGNOFF OPEN`. Every figure comes from the schematic: transistor netlists
 of the kit's devices with estimated wire loads, at the five corners of the
 locked limits. No block is drawn yet, so the three rows that name the
 extracted core are judged on the schematic, and the model rows are not
-measured. The rows cm_decay, aux_off_low and bias_settle are the project's
+measured. The rows cm_decay, aux_off_low, bias_settle and range_settle are the project's
 own, and the planted fault aux_bias_short was caught by aux_off_low in the
 same run. What is open is listed in `signoff/pending`.
 
@@ -71,6 +71,7 @@ same run. What is open is listed in `signoff/pending`.
 | Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 91.458 | dB | ff_cold high_range=1 | 91.458 | 117.49 | met on the schematic |
 | Auxiliary stage mean current over the whole low-range drive sweep, transistors | at most 0.1 | 0.079906 | mA | ff_hot high_range=0 | 6.8933e-07 | 0.079906 | met on the schematic |
 | Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 6.472 | mV | ss_cold high_range=1 | 0.0002 | 6.472 | met on the schematic |
+| Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors | at most 10 | 0.278 | mV | ss_hot high_range=1 | 0.0017 | 0.278 | met on the schematic |
 
 ## 4 Use
 
