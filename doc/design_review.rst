@@ -110,3 +110,28 @@ unless it says otherwise.
      - Own rows bias_settle and range_settle (quiescent bench, every gate and
        cascode bias within 10 mV 1 us after the supply ramp and 1 us after
        RANGE flips) at every corner from both ranges, and the function rows.
+
+2 Changes since the plan
+------------------------
+
+The first transistor-level cut changed the plan in the ways listed below.
+These changes have not yet had a review of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Reason
+   * - Main stage quiescent current 8 mA in the high range, not 16 mA
+     - In the sizing sweeps at tt, with ideal bias sources, lowering the main
+       gate bias from 0.85 V (about 13 mA) to 0.80 V (about 8 mA) raised P1dB
+       from 16.8 dBm to 17.7 dBm, because the auxiliary stage then holds the
+       gain up to a higher drive.
+   * - Interstage load switched out in the low range
+     - N1: a small low-range tail must still swing the main gates.
+   * - Main and driver cascode feeds fixed across the ranges
+     - N3: the low-range feeds charged the cascode decoupling in about 4 us.
+   * - Driver tail 192 um at L = 0.5 um
+     - A lower saturation voltage lets the driver gate bias stay under
+       1.3 V at tt, so the +5 dBm input swing keeps the pair below 1.8 V.
