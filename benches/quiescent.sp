@@ -51,23 +51,19 @@ meas tran main_cs_drain_v find v(xdut.xmain.d_p) at=4u
 meas tran aux_cs_drain_v  find v(xdut.xaux.d_p)  at=4u
 meas tran drv_tail_v      find v(xdut.xdrv.tail)  at=4u
 
-* settling: worst gate bias error 1 us after the supplies are up, in mV
+* settling: worst bias error 1 us after the supplies are up and 1 us after
+* RANGE flips, each against its settled value, in mV
 let settle_mv = 0
-foreach node vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux
-  meas tran early find v(xdut.$node) at=2u
-  meas tran final find v(xdut.$node) at=4u
-  let error_mv = 1000*abs(early - final)
-  let settle_mv = (settle_mv + error_mv + abs(settle_mv - error_mv))/2
-end
-print settle_mv
-
-* the same 1 us after RANGE flips, against the other range's settled value
 let range_settle_mv = 0
 foreach node vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux
-  meas tran early find v(xdut.$node) at=5u
-  meas tran final find v(xdut.$node) at=7u
-  let error_mv = 1000*abs(early - final)
+  meas tran power_up find v(xdut.$node) at=2u
+  meas tran before   find v(xdut.$node) at=4u
+  meas tran flipped  find v(xdut.$node) at=5u
+  meas tran after    find v(xdut.$node) at=7u
+  let error_mv = 1000*abs(power_up - before)
+  let settle_mv = (settle_mv + error_mv + abs(settle_mv - error_mv))/2
+  let error_mv = 1000*abs(flipped - after)
   let range_settle_mv = (range_settle_mv + error_mv + abs(range_settle_mv - error_mv))/2
 end
-print range_settle_mv
+print settle_mv range_settle_mv
 .endc
