@@ -23,7 +23,7 @@ vrange  range 0 {high_range*vccd}
 * ---------------------------------------------------------------------------
 rsrc    se 0 50
 xbalun  se rfin_p rfin_n bench_balun
-xdut    rfin_p rfin_n rfout range vdd vccd 0 ustra
+xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
 rload   rfout 0 50
 
 * ---------------------------------------------------------------------------

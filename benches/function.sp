@@ -28,7 +28,7 @@ xbalun  se rfin_p rfin_n bench_balun
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-xdut    rfin_p rfin_n rfout range vdd vccd 0 ustra
+xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
 rload   rfout 0 50
 
 .tran 4p {trf + 40/f0} 0 4p uic

@@ -21,7 +21,7 @@ vrange  range 0 pwl(0 0 1u {high_range*vccd} 4u {high_range*vccd} 4.001u {(1 - h
 * ---------------------------------------------------------------------------
 rsrc_p  rfin_p 0 50
 rsrc_n  rfin_n 0 50
-xdut    rfin_p rfin_n rfout range vdd vccd 0 ustra
+xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
 rload   rfout 0 50
 
 .tran 10n 7u uic

@@ -23,7 +23,7 @@ vrange  range 0 {high_range*vccd}
 * port 1 is the balun's single-ended side, port 2 the 50 ohm output
 vport1  se    0 dc 0 ac 1 portnum 1 z0 50
 xbalun  se rfin_p rfin_n bench_balun
-xdut    rfin_p rfin_n rfout range vdd vccd 0 ustra
+xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
 vport2  rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 .sp dec 100 0.5e9 8e9

@@ -31,7 +31,7 @@ xbalun  se rfin_p rfin_n bench_balun
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-xdut    rfin_p rfin_n rfout range vdd vccd 0 ustra
+xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
 rload   rfout 0 50
 
 .tran 2p {nsteps*tstep} 0 4p

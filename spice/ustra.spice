@@ -1,14 +1,18 @@
 * ============================================================================
 * ustra.spice  Ustra top level
 * ============================================================================
+* The class-C stage returns its pulsed source current through its own ground
+* pin, vss_aux, so that it does not share bond-wire inductance with the
+* driver and the bias, and so that a testbench reads its current alone.
 
-.subckt ustra rfin_p rfin_n rfout range vdd vccd vss
+.subckt ustra rfin_p rfin_n rfout range vdd vccd vss vss_aux
 
 xbias   vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_off ustra_bias
 xdrv    rfin_p rfin_n drv_p drv_n vg_drv vtail vcas_drv load_off vdd vss ustra_driver
 xmain   drv_p drv_n pa_p pa_n vg_main vcas_main vss ustra_main
-xaux    drv_p drv_n pa_p pa_n vg_aux vcas_aux vss ustra_aux
+xaux    drv_p drv_n pa_p pa_n vg_aux vcas_aux vss_aux ustra_aux
 xcoils  drv_p drv_n pa_p pa_n rfout vdd vss ustra_coils
+xsupply vdd vss ustra_supply
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -7,9 +7,12 @@
 * ---------------------------------------------------------------------------
 * Split input termination
 * ---------------------------------------------------------------------------
-* two halves of 100 ohm to a decoupled midpoint, so common mode is damped too
-xrt_p   rfin_p term_mid vss sky130_fd_pr__res_high_po w=12 l=0.55
-xrt_n   rfin_n term_mid vss sky130_fd_pr__res_high_po w=12 l=0.55
+* two halves of 100 ohm to a decoupled midpoint, so common mode is damped too,
+* each half two 101 ohm units of the widest drawable res_high_po
+xrt_p1  rfin_p term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrt_p2  rfin_p term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrt_n1  rfin_n term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrt_n2  rfin_n term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xct     term_mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------------------
@@ -41,7 +44,9 @@ xcg_n   drv_n vcas_l d_n vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=0.5 nf=16 ad=2
 * ---------------------------------------------------------------------------
 xrcas   vcas_drv vcas_l vss sky130_fd_pr__res_high_po w=0.35 l=2.0
 xccas   vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrcd    cas_rc vss vss sky130_fd_pr__res_high_po w=10 l=0.5
+* two units give the 58 ohm damper
+xrcd1   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.78
+xrcd2   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 
 * ---------------------------------------------------------------------------
 * Switched interstage load
@@ -50,8 +55,8 @@ xrcd    cas_rc vss vss sky130_fd_pr__res_high_po w=10 l=0.5
 * The low range opens them, so the coil alone loads the pair and a small tail
 * still swings the power-stage gates. Switch sources sit at vdd, so only a
 * pMOS with its gate at vss turns on there.
-xrl_p   drv_p sw_p vss sky130_fd_pr__res_high_po w=2 l=0.8
-xrl_n   drv_n sw_n vss sky130_fd_pr__res_high_po w=2 l=0.8
+xrl_p   drv_p sw_p vss sky130_fd_pr__res_high_po w=2.85 l=1.61
+xrl_n   drv_n sw_n vss sky130_fd_pr__res_high_po w=2.85 l=1.61
 xsw_p   sw_p load_off load_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.16 ps=106.5
 xsw_n   sw_n load_off load_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.16 ps=106.5
 xcload  load_mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

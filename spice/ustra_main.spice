@@ -7,9 +7,14 @@
 * ---------------------------------------------------------------------------
 * Input DC blocks and gate bias
 * ---------------------------------------------------------------------------
-* 4 pF against about 0.15 pF of gate keeps the divider loss near 0.3 dB
-xcin_p  drv_p g_p  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcin_n  drv_n g_n  sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* 4.1 pF against about 0.15 pF of gate keeps the divider loss near 0.3 dB,
+* three 26 um units a side since the generator draws 30 um at most
+xcin_p1 drv_p g_p  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcin_p2 drv_p g_p  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcin_p3 drv_p g_p  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcin_n1 drv_n g_n  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcin_n2 drv_n g_n  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcin_n3 drv_n g_n  sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * 6.5 kohm is far above the gate reactance and settles in well under 1 us
 xrg_p   vg_main g_p  vss sky130_fd_pr__res_high_po w=0.35 l=5.6
 xrg_n   vg_main g_n  vss sky130_fd_pr__res_high_po w=0.35 l=5.6
@@ -32,9 +37,23 @@ xcg_n   pa_n vcas_l d_n vss sky130_fd_pr__nfet_g5v0d10v5 w=960 l=0.5 nf=96 ad=13
 * Cascode gate decoupling
 * ---------------------------------------------------------------------------
 xrcas   vcas_main vcas_l vss sky130_fd_pr__res_high_po w=0.35 l=2.0
-xccas   vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-* the series resistor damps the decoupling loop, about 20 ohm
-xrcd    cas_rc vss vss sky130_fd_pr__res_high_po w=30 l=0.5
+* 7.3 pF and 10 ohm hold the 2f0 ripple of both sides' cascode gates to
+* about half of what 3.2 pF and 20 ohm let through
+xccas1  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas2  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas3  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas4  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* ten 101 ohm units in parallel damp the decoupling loop
+xrcd1   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd2   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd3   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd4   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd5   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd6   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd7   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd8   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd9   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrcd10  cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -45,5 +64,9 @@ cw_dp   d_p  vss 40f
 cw_dn   d_n  vss 40f
 cw_pp   pa_p vss 80f
 cw_pn   pa_n vss 80f
+* Estimate of cascode drain to CS drain coupling with the cascode drains
+* collected at the finger ends on met3 and met4, away from the source strips
+cds_p   pa_p d_p  25f
+cds_n   pa_n d_n  25f
 
 .ends ustra_main
