@@ -37,23 +37,16 @@ xcg_n   pa_n vcas_l d_n vss sky130_fd_pr__nfet_g5v0d10v5 w=960 l=0.5 nf=96 ad=13
 * Cascode gate decoupling
 * ---------------------------------------------------------------------------
 xrcas   vcas_aux vcas_l vss sky130_fd_pr__res_high_po w=0.35 l=2.0
-* 7.3 pF and 10 ohm hold the 2f0 ripple of both sides' cascode gates to
-* about half of what 3.2 pF and 20 ohm let through
-xccas1  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccas2  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccas3  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xccas4  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* ten 101 ohm units in parallel damp the decoupling loop
+* 3.2 pF in two units. More decoupling slowed the cascode gates past the
+* 1 us settling limit at ss_cold, because their feeds are a few tens of uA.
+xccas1  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xccas2  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+* five 101 ohm units in parallel damp the decoupling loop, about 20 ohm
 xrcd1   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrcd2   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrcd3   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrcd4   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrcd5   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd6   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd7   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd8   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd9   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd10  cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -53,8 +53,9 @@ XMpeak_copy         cascode_reference peak_top          vdd vdd sky130_fd_pr__pf
 XMcascode_reference cascode_reference cascode_reference vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4  l=4 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
 * 12 times up to about 12 uA
 XMcascode_copy      mirror_cascode    cascode_reference vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=4 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
-* 0.25 uA/um, low drop under vcas_drv at 3.0 V
-XMmirror_cascode    mirror_cascode    mirror_cascode    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=48 l=4 nf=8 ad=6.96 as=8.7  pd=50.32 ps=62.9
+* 0.5 uA/um, low drop under vcas_drv at 3.0 V. Every copy of this diode has
+* L of 2 um, so that the 12 uA charges its gates within 1 us at ss_cold.
+XMmirror_cascode    mirror_cascode    mirror_cascode    vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=8 ad=3.48 as=4.35 pd=25.16 ps=31.45
 
 * ----------------------------------------------------------------------------
 * Replica feeds
@@ -63,8 +64,10 @@ XMmirror_cascode    mirror_cascode    mirror_cascode    vdd vdd sky130_fd_pr__pf
 XMmain_low     vg_main     mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.6   l=1   nf=3  ad=3.016   as=3.016   pd=21.96    ps=21.96
 * rest of 8 mA main stage plus the aux ladder current
 XMmain_high    main_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=82.4 l=1 nf=14 ad=11.948 as=13.6549 pd=86.46 ps=98.8114
-* 1.1 mA tail in the low range, low enough that the grounded aux gates stay off at ff
-XMtail_low     vtail       mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=19.25 l=1 nf=4 ad=2.7912 as=4.1869 pd=20.41 ps=30.615
+* 1.1 mA tail in the low range. It copies the peaked cascode reference, which
+* rises far less at ff and 3.6 V than mirror_main, so the grounded aux gates
+* stay off at ff_hot while ss_hot still swings the main gates to 6 dBm.
+XMtail_low     vtail       mirror_cascode vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=46    l=2 nf=4  ad=6.67    as=7.8     pd=47.6     ps=55.7
 * rest of the 5 mA tail
 XMtail_high    tail_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=68.35 l=1 nf=12 ad=9.9107 as=11.5625 pd=71.83 ps=83.8017
 * driver finger current, 1.5 times a tail finger's
@@ -80,15 +83,15 @@ XMdrive_switch vg_drv      low_range   drive_boost vdd sky130_fd_pr__pfet_g5v0d1
 * Cascode feeds
 * ----------------------------------------------------------------------------
 * main cascode at its high-range density in both ranges, so vcas_main settles fast
-XMcascode_main         vcas_main            mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200.4 l=4 nf=14 ad=29.058 as=33.2091 pd=204.46 ps=233.6686
+XMcascode_main         vcas_main            mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=100.2 l=2 nf=14 ad=14.529 as=16.6045 pd=102.23 ps=116.834
 * driver cascode at its high-range density in both ranges, same reason
-XMcascode_drive        vcas_drv             mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=125 l=4 nf=26 ad=18.125 as=19.5192 pd=132.54 ps=142.7354
+XMcascode_drive        vcas_drv             mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=62.5 l=2 nf=26 ad=9.0625 as=9.7596 pd=66.27 ps=71.3677
 * main high-range density, three replica fingers to settle within 1 us
-XMcascode_aux          vcas_aux             mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=213.6 l=4 nf=24 ad=30.972 as=33.553 pd=220.56 ps=238.94
+XMcascode_aux          vcas_aux             mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=106.8 l=2 nf=24 ad=15.486 as=16.7765 pd=110.28 ps=119.47
 * about 20 uA, holds the foot across the range change
-XMfoot_main            cascode_main_source  mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80    l=4   nf=10 ad=11.6   as=13.92   pd=82.9   ps=99.48
+XMfoot_main            cascode_main_source  mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40    l=2   nf=10 ad=5.8   as=6.96   pd=41.45   ps=49.74
 * about 30 uA, same
-XMfoot_drive           cascode_drive_source mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=120   l=4   nf=12 ad=17.4   as=20.3    pd=123.48 ps=144.06
+XMfoot_drive           cascode_drive_source mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60   l=2   nf=12 ad=8.7   as=10.15    pd=61.74 ps=72.03
 
 * ----------------------------------------------------------------------------
 * Replica
@@ -99,9 +102,10 @@ Xreplica vss vg_main vtail vg_drv drive_foot vcas_main cascode_main_source
 * ----------------------------------------------------------------------------
 * Driver tail node
 * ----------------------------------------------------------------------------
-* tail node near 0.32 V at 5 mA
-XRfoot_high drive_foot foot_low vss sky130_fd_pr__res_high_po w=2.85 l=17.15
-* tail node near 0.24 V at 1.1 mA
+* Tail node near 0.25 V at 5 mA. It sets the driver gate bias, which with
+* the +5 dBm input swing must stay 0.2 V under the 1.8 V rating at ff_hot.
+XRfoot_high drive_foot foot_low vss sky130_fd_pr__res_high_po w=2.85 l=12.5
+* tail node near 0.22 V at 1.1 mA
 XRfoot_low  foot_low   vss      vss sky130_fd_pr__res_high_po w=2.85 l=44.10
 * well below 2 kohm when on
 XMfoot_switch foot_low high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
