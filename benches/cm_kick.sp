@@ -7,6 +7,7 @@
 .include spice/ustra.spice
 .include spice/ustra_bias.spice
 .include benches/bench_balun.spice
+.include benches/bench_package.spice
 
 .param high_range=1 vccd=1.8
 .param tkick=2n
@@ -14,9 +15,19 @@
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-vvdd    vdd   0 {vdd}
+vvdd    vdd_board board {vdd}
 vvccd   vccd  0 {vccd}
 vrange  range 0 {high_range*vccd}
+
+* ---------------------------------------------------------------------------
+* Package
+* ---------------------------------------------------------------------------
+* Node 0 is the die ground, because the drive comes from the transmitter on
+* the same die. vdd and the load are on the board, which the die reaches
+* through one bond wire on vdd and one on vss, with vss_aux joined to vss at
+* the pad.
+xwire_vdd     vdd     vdd_board bench_bondwire
+xwire_vss     0       board     bench_bondwire
 
 * ---------------------------------------------------------------------------
 * Device under test, driven from a quiet 50 ohm source
@@ -24,7 +35,7 @@ vrange  range 0 {high_range*vccd}
 rsrc    se 0 50
 xbalun  se rfin_p rfin_n bench_balun
 xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
-rload   rfout 0 50
+rload   rfout board 50
 
 * ---------------------------------------------------------------------------
 * Common-mode kick, 1 mA for 100 ps into both sides of each drain pair

@@ -7,15 +7,26 @@
 .include spice/ustra.spice
 .include spice/ustra_bias.spice
 .include benches/bench_balun.spice
+.include benches/bench_package.spice
 
 .param high_range=1 vccd=1.8
 
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-vvdd    vdd   0 {vdd}
+vvdd    vdd_board board {vdd}
 vvccd   vccd  0 {vccd}
 vrange  range 0 {high_range*vccd}
+
+* ---------------------------------------------------------------------------
+* Package
+* ---------------------------------------------------------------------------
+* Node 0 is the die ground, because the drive comes from the transmitter on
+* the same die. vdd and the load are on the board, which the die reaches
+* through one bond wire on vdd and one on vss, with vss_aux joined to vss at
+* the pad.
+xwire_vdd     vdd     vdd_board bench_bondwire
+xwire_vss     0       board     bench_bondwire
 
 * ---------------------------------------------------------------------------
 * Ports and device under test
@@ -24,7 +35,7 @@ vrange  range 0 {high_range*vccd}
 vport1  se    0 dc 0 ac 1 portnum 1 z0 50
 xbalun  se rfin_p rfin_n bench_balun
 xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
-vport2  rfout 0 dc 0 ac 1 portnum 2 z0 50
+vport2  rfout board dc 0 ac 1 portnum 2 z0 50
 
 .sp dec 100 0.5e9 8e9
 

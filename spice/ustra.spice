@@ -1,9 +1,10 @@
 * ============================================================================
 * ustra.spice  Ustra top level
 * ============================================================================
-* The class-C stage returns its pulsed source current through its own ground
-* pin, vss_aux, so that it does not share bond-wire inductance with the
-* driver and the bias, and so that a testbench reads its current alone.
+* The class-C stage returns its source current through its own pin, vss_aux,
+* which must be joined to vss at the pad, so that a testbench can read the
+* auxiliary current alone there. Bonded apart, the two grounds bounce against
+* each other and the high range oscillates in common mode near 5 GHz.
 
 .subckt ustra rfin_p rfin_n rfout range vdd vccd vss vss_aux
 

@@ -1,10 +1,12 @@
 * ============================================================================
 * ustra_supply.spice  On-chip vdd decoupling with series damping
 * ============================================================================
-* 48 units of 1.8 pF give 87 pF, which moves the bond-wire resonance of vdd
-* down to about 540 MHz. Each unit carries its own 101 ohm res_high_po, so
-* the bank has 2.1 ohm in series, close to the 3.4 ohm characteristic
-* impedance of 1 nH against 87 pF, and the resonance is damped to a Q near 1.6.
+* 48 MIM units of 1.8 pF give 87 pF, which moves the bond-wire resonance of
+* vdd down to about 540 MHz. Half of them carry a 101 ohm res_high_po each,
+* 4.2 ohm for the bank, which damps that resonance. The other half have no
+* resistor, so vdd stays low-impedance near the 5 GHz common-mode resonance
+* of the centre-tapped windings, where a damped bank alone let the high
+* range oscillate at ff_cold.
 
 .subckt ustra_supply_unit vdd vss
 xcap    vdd mid sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -12,6 +14,10 @@ xres    mid vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 .ends ustra_supply_unit
 
 .subckt ustra_supply vdd vss
+
+* ---------------------------------------------------------------------------
+* Damped bank
+* ---------------------------------------------------------------------------
 xunit01 vdd vss ustra_supply_unit
 xunit02 vdd vss ustra_supply_unit
 xunit03 vdd vss ustra_supply_unit
@@ -36,30 +42,34 @@ xunit21 vdd vss ustra_supply_unit
 xunit22 vdd vss ustra_supply_unit
 xunit23 vdd vss ustra_supply_unit
 xunit24 vdd vss ustra_supply_unit
-xunit25 vdd vss ustra_supply_unit
-xunit26 vdd vss ustra_supply_unit
-xunit27 vdd vss ustra_supply_unit
-xunit28 vdd vss ustra_supply_unit
-xunit29 vdd vss ustra_supply_unit
-xunit30 vdd vss ustra_supply_unit
-xunit31 vdd vss ustra_supply_unit
-xunit32 vdd vss ustra_supply_unit
-xunit33 vdd vss ustra_supply_unit
-xunit34 vdd vss ustra_supply_unit
-xunit35 vdd vss ustra_supply_unit
-xunit36 vdd vss ustra_supply_unit
-xunit37 vdd vss ustra_supply_unit
-xunit38 vdd vss ustra_supply_unit
-xunit39 vdd vss ustra_supply_unit
-xunit40 vdd vss ustra_supply_unit
-xunit41 vdd vss ustra_supply_unit
-xunit42 vdd vss ustra_supply_unit
-xunit43 vdd vss ustra_supply_unit
-xunit44 vdd vss ustra_supply_unit
-xunit45 vdd vss ustra_supply_unit
-xunit46 vdd vss ustra_supply_unit
-xunit47 vdd vss ustra_supply_unit
-xunit48 vdd vss ustra_supply_unit
+
+* ---------------------------------------------------------------------------
+* Plain bank
+* ---------------------------------------------------------------------------
+xcap01  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap02  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap03  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap04  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap05  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap06  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap07  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap08  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap09  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap10  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap11  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap12  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap13  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap14  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap15  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap16  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap17  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap18  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap19  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap20  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap21  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap22  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap23  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcap24  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
