@@ -3,8 +3,8 @@
 # ============================================================================
 
 RANGE   ?= high
-PYTHON  ?= python3
 SIGNOFF ?= signoff
+CORES   ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := ss_hot,ss_cold,ff_cold,ff_hot
 
@@ -16,25 +16,64 @@ else
 $(error RANGE must be high or low)
 endif
 
-FIGURES := '^ *(gain_db|op1db_dbm|ip1db_dbm|pae_p1db_pct|pae_6dbm_pct|psat_dbm|vmax_nfet_v|iaux_mean_ma)=|Not a sign-off'
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# The host interpreter is found before PATH changes. Every recipe, and the
+# post scripts that signoff starts from them, then runs the environment's
+# python3 with numpy and pytest.
+HOST_PYTHON := $(shell command -v python3)
+VENV        := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON      ?= python3
 
-.PHONY: typical corners test check core model twotone datasheet clean
+# ----------------------------------------------------------------------------
+# Figure report
+# ----------------------------------------------------------------------------
+# signoff sim judges every row of a bench, including the other range's, so
+# its exit status is not used. A run that gave no value fails the target.
+FIGURES := ^(gain_db|op1db_dbm|ip1db_dbm|pae_p1db_pct|gain_expansion_db|psat_dbm|pae_6dbm_pct|i_[a-z]+_6dbm_ma|vmax_nfet_v|vmax_g5v0d10v5_v|iaux_mean_ma)=
+REPORT  := awk -v figures='$(FIGURES)' ' \
+  / not measured: / { void = 1 } \
+  /^sweep [a-z_]+ high_range=[0-9.]+: / { \
+    corner = $$2; split($$0, head, ": "); print ""; \
+    count = split(substr($$0, length(head[1]) + 3), items, ", "); \
+    for (i = 1; i <= count; i++) if (items[i] ~ figures) { \
+      split(items[i], pair, "="); printf "%-8s %-20s %s\n", corner, pair[1], pair[2]; shown++ } } \
+  END { if (void || !shown) { print "no figures: see the run log above" > "/dev/stderr"; exit 1 } }'
+
+.PHONY: venv typical corners test check core model twotone datasheet clean
+
+venv: $(VENV)/.ready
+
+$(VENV)/.ready:
+	@test -n "$(HOST_PYTHON)" || { echo "python3 is not on PATH" >&2; exit 1; }
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Drive sweeps
 # ----------------------------------------------------------------------------
 
-typical:
-	$(SIGNOFF) sim signoff/ustra.toml sweep --corner tt --at high_range=$(HIGH_RANGE) | tr ',' '\n' | grep -E $(FIGURES)
+typical: venv
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner tt --at high_range=$(HIGH_RANGE) \
+	  --out build/typical > build/typical.log; \
+	grep -h '^step:' build/typical/spec/sweep/tt_*/post.log | sed 's/^step: //'; \
+	$(REPORT) build/typical.log || { cat build/typical.log; exit 1; }
 
-corners:
-	$(SIGNOFF) sim signoff/ustra.toml sweep --corner $(CORNERS) --at high_range=$(HIGH_RANGE) | tr ',' '\n' | grep -E $(FIGURES)
+corners: venv
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner $(CORNERS) --at high_range=$(HIGH_RANGE) \
+	  -j $(CORES) --out build/corners > build/corners.log; \
+	$(REPORT) build/corners.log || { cat build/corners.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
+test: venv
 	OPENBLAS_NUM_THREADS=1 PYTHONPATH=python $(PYTHON) -m pytest -p no:cacheprovider tests
 
 check: test

@@ -31,7 +31,15 @@ xbalun  se rfin_p rfin_n bench_balun
 xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
 rload   rfout 0 50
 
-.tran 4p {trf + 40/f0} 0 4p uic
+* ---------------------------------------------------------------------------
+* Time grid
+* ---------------------------------------------------------------------------
+* ngspice keeps one largest step for the whole run. The bias therefore settles
+* under the coarse step of .tran, and the corners of vgrid, repeated every 4 ps
+* from the drive start, force the fine steps that the carrier needs.
+vgrid   grid 0 pwl(0 0 4p 0) td={trf} r=0
+
+.tran 10n {trf + 40/f0} uic
 .save v(rfout)
 .csparam trf={trf} f0={f0}
 

@@ -12,11 +12,16 @@
 .param f0=2.44e9 ncycles=20 tstep={ncycles/f0} nsteps=19
 
 * ---------------------------------------------------------------------------
-* Supplies
+* Supplies and ground returns
 * ---------------------------------------------------------------------------
-vvdd    vdd   0 {vdd}
-vvccd   vccd  0 {vccd}
-vrange  range 0 {high_range*vccd}
+vvdd     vdd     0 {vdd}
+vvccd    vccd    0 {vccd}
+vrange   range   0 {high_range*vccd}
+* Both grounds return through 0 V sources, so that the stress checks can name
+* them. The auxiliary stage's own return gives its current without reading
+* device terminals, which an extracted leaf renumbers.
+vvss     vss     0 0
+vvss_aux vss_aux 0 0
 
 * ---------------------------------------------------------------------------
 * Drive schedule
@@ -31,100 +36,133 @@ xbalun  se rfin_p rfin_n bench_balun
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
+xdut    rfin_p rfin_n rfout range vdd vccd vss vss_aux ustra
 rload   rfout 0 50
 
 .tran 2p {nsteps*tstep} 0 4p
-.save v(rfout) v(pav) i(vvdd) i(vvccd)
-.save v(xdut.xdrv.d_p) v(xdut.xdrv.g_p) v(xdut.xdrv.tail) v(xdut.xdrv.d_n) v(xdut.xdrv.g_n) v(xdut.vtail) v(xdut.xmain.d_p) v(xdut.xmain.g_p) v(xdut.xmain.d_n) v(xdut.xmain.g_n) v(xdut.xaux.d_p) v(xdut.xaux.g_p) v(xdut.xaux.d_n) v(xdut.xaux.g_n)
-.save v(xdut.vg_main) v(xdut.vg_drv) v(xdut.xbias.drive_foot) v(xdut.xbias.xreplica.tail_drain)
-.save @m.xdut.xdrv.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmain.xcs_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmain.xcs_n.msky130_fd_pr__nfet_01v8[id] @m.xdut.xaux.xcs_p.msky130_fd_pr__nfet_01v8[id] @m.xdut.xaux.xcs_n.msky130_fd_pr__nfet_01v8[id]
+.save v(rfout) v(pav) i(vvdd) i(vvccd) i(vvss_aux)
+.save i(l.xdut.xcoils.lint_p) i(l.xdut.xcoils.lint_n) i(l.xdut.xcoils.lpri_p) i(l.xdut.xcoils.lpri_n)
 
 .control
 set num_threads=1
+
+* ---------------------------------------------------------------------------
+* Nets read by the stress checks
+* ---------------------------------------------------------------------------
+* Each net is named once, here. Only ports and labelled inner nets are read,
+* because an extracted leaf keeps no other names.
+set drv_p      = xdut.drv_p
+set drv_n      = xdut.drv_n
+set pa_p       = xdut.pa_p
+set pa_n       = xdut.pa_n
+set vg_drv     = xdut.vg_drv
+set vg_main    = xdut.vg_main
+set vtail      = xdut.vtail
+set load_off   = xdut.load_off
+set drive_foot = xdut.xbias.drive_foot
+set tail_drain = xdut.xbias.xreplica.tail_drain
+set drv_g_p    = xdut.xdrv.g_p
+set drv_g_n    = xdut.xdrv.g_n
+set drv_d_p    = xdut.xdrv.d_p
+set drv_d_n    = xdut.xdrv.d_n
+set drv_tail   = xdut.xdrv.tail
+set drv_vcas   = xdut.xdrv.vcas_l
+set drv_sw_p   = xdut.xdrv.sw_p
+set drv_sw_n   = xdut.xdrv.sw_n
+set main_g_p   = xdut.xmain.g_p
+set main_g_n   = xdut.xmain.g_n
+set main_d_p   = xdut.xmain.d_p
+set main_d_n   = xdut.xmain.d_n
+set main_vcas  = xdut.xmain.vcas_l
+set aux_g_p    = xdut.xaux.g_p
+set aux_g_n    = xdut.xaux.g_n
+set aux_d_p    = xdut.xaux.d_p
+set aux_d_n    = xdut.xaux.d_n
+set aux_vcas   = xdut.xaux.vcas_l
+
+* gate, drain, source and bulk of every nfet_01v8
+set nfet_01v8 = ( $drv_g_p    $drv_d_p    $drv_tail   vss      )
+set nfet_01v8 = ( $nfet_01v8  $drv_g_n    $drv_d_n    $drv_tail   vss      )
+set nfet_01v8 = ( $nfet_01v8  $vtail      $drv_tail   vss         vss      )
+set nfet_01v8 = ( $nfet_01v8  $main_g_p   $main_d_p   vss         vss      )
+set nfet_01v8 = ( $nfet_01v8  $main_g_n   $main_d_n   vss         vss      )
+set nfet_01v8 = ( $nfet_01v8  $aux_g_p    $aux_d_p    vss_aux     vss_aux  )
+set nfet_01v8 = ( $nfet_01v8  $aux_g_n    $aux_d_n    vss_aux     vss_aux  )
+set nfet_01v8 = ( $nfet_01v8  $vg_main    $vg_main    vss         vss      )
+set nfet_01v8 = ( $nfet_01v8  $vg_drv     $vg_drv     $drive_foot vss      )
+set nfet_01v8 = ( $nfet_01v8  $vg_drv     $vtail      $tail_drain vss      )
+set nfet_01v8 = ( $nfet_01v8  $vtail      $tail_drain vss         vss      )
+
+* gate against drain and against source of the g5v0d10v5 cascodes and load
+* switches. The switch midpoint carries no label, so each switch is read
+* from its gate to its resistor side alone.
+set g5v0d10v5 = ( $drv_vcas   $drv_p      $drv_vcas   $drv_d_p  )
+set g5v0d10v5 = ( $g5v0d10v5  $drv_vcas   $drv_n      $drv_vcas   $drv_d_n  )
+set g5v0d10v5 = ( $g5v0d10v5  $main_vcas  $pa_p       $main_vcas  $main_d_p )
+set g5v0d10v5 = ( $g5v0d10v5  $main_vcas  $pa_n       $main_vcas  $main_d_n )
+set g5v0d10v5 = ( $g5v0d10v5  $aux_vcas   $pa_p       $aux_vcas   $aux_d_p  )
+set g5v0d10v5 = ( $g5v0d10v5  $aux_vcas   $pa_n       $aux_vcas   $aux_d_n  )
+set g5v0d10v5 = ( $g5v0d10v5  $load_off   $drv_sw_p   $load_off   $drv_sw_n )
+
+foreach net $nfet_01v8 $g5v0d10v5
+  save $net
+end
 run
 
-* block currents, drawn from vdd as negative like i(vvdd)
-let i_driver = -@m.xdut.xdrv.xtail.msky130_fd_pr__nfet_01v8[id]
-let i_main = -@m.xdut.xmain.xcs_p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xmain.xcs_n.msky130_fd_pr__nfet_01v8[id]
-let i_aux = -@m.xdut.xaux.xcs_p.msky130_fd_pr__nfet_01v8[id] - @m.xdut.xaux.xcs_n.msky130_fd_pr__nfet_01v8[id]
-let i_bias = i(vvdd) - i_driver - i_main - i_aux
+* ---------------------------------------------------------------------------
+* Block currents
+* ---------------------------------------------------------------------------
+* Drawn from vdd as negative, like i(vvdd). The coils stay lumped, so their
+* branch currents hold on extracted leaves.
+let i_driver = i(l.xdut.xcoils.lint_p) + i(l.xdut.xcoils.lint_n)
+let i_pa     = i(l.xdut.xcoils.lpri_p) + i(l.xdut.xcoils.lpri_n)
+let i_aux    = -i(vvss_aux)
+let i_bias   = i(vvdd) - i_driver - i_pa
 meas tran iaux_mean avg i_aux from=0
 let iaux_mean_ma = -1000*iaux_mean
 print iaux_mean_ma
 
-* largest voltage across two nfet_01v8 terminals over the sweep
+* ---------------------------------------------------------------------------
+* nfet_01v8 stress
+* ---------------------------------------------------------------------------
+* largest voltage across any two terminals of one device over the sweep
 let vmax_nfet_v = 0
-let x = vecmax(abs(v(xdut.xdrv.g_p) - v(xdut.xdrv.tail)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.g_p) - v(xdut.xdrv.d_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.d_p) - v(xdut.xdrv.tail)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.g_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.d_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.tail)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.g_n) - v(xdut.xdrv.tail)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.g_n) - v(xdut.xdrv.d_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.d_n) - v(xdut.xdrv.tail)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.g_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xdrv.d_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.vtail)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.vtail) - v(xdut.xdrv.tail)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xmain.g_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xmain.g_p) - v(xdut.xmain.d_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xmain.d_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xmain.g_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xmain.g_n) - v(xdut.xmain.d_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xmain.d_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xaux.g_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xaux.g_p) - v(xdut.xaux.d_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xaux.d_p)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xaux.g_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xaux.g_n) - v(xdut.xaux.d_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xaux.d_n)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.vg_main)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.vg_drv)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.vg_drv) - v(xdut.xbias.drive_foot)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xbias.drive_foot)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.vg_drv) - v(xdut.vtail)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.vg_drv) - v(xdut.xbias.xreplica.tail_drain)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.vtail) - v(xdut.xbias.xreplica.tail_drain)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
-let x = vecmax(abs(v(xdut.xbias.xreplica.tail_drain)))
-let vmax_nfet_v = (vmax_nfet_v + x + abs(vmax_nfet_v - x))/2
+let first = 1
+while first <= $#nfet_01v8
+  let terminal = first
+  let top = v($nfet_01v8[$&terminal])
+  let bottom = top
+  repeat 3
+    let terminal = terminal + 1
+    let node = v($nfet_01v8[$&terminal])
+    let top = (top + node + abs(top - node))/2
+    let bottom = (bottom + node - abs(bottom - node))/2
+  end
+  let spread = vecmax(top - bottom)
+  let vmax_nfet_v = (vmax_nfet_v + spread + abs(vmax_nfet_v - spread))/2
+  let first = first + 4
+end
 print vmax_nfet_v
+
+* ---------------------------------------------------------------------------
+* g5v0d10v5 gate stress
+* ---------------------------------------------------------------------------
+* Against 5.5 V, the largest gate-to-source voltage at which the kit's
+* g5v0d10v5 models are valid (SkyWater SKY130 PDK documentation, Device
+* Details, 5.0V/10.5V NMOS FET and 5.0V/10.5V PMOS FET). The gate-to-drain
+* voltage is held to the same oxide rating.
+let vmax_g5v0d10v5_v = 0
+let gate = 1
+while gate < $#g5v0d10v5
+  let other = gate + 1
+  let spread = vecmax(abs(v($g5v0d10v5[$&gate]) - v($g5v0d10v5[$&other])))
+  let vmax_g5v0d10v5_v = (vmax_g5v0d10v5_v + spread + abs(vmax_g5v0d10v5_v - spread))/2
+  let gate = gate + 2
+end
+print vmax_g5v0d10v5_v
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata sweep.dat v(rfout) v(pav) i(vvdd) i(vvccd) i_driver i_main i_aux i_bias
+wrdata sweep.dat v(rfout) v(pav) i(vvdd) i(vvccd) i_driver i_pa i_aux i_bias
 .endc
