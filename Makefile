@@ -42,7 +42,7 @@ REPORT  := awk -v figures='$(FIGURES)' ' \
       split(items[i], pair, "="); printf "%-8s %-20s %s\n", corner, pair[1], pair[2]; shown++ } } \
   END { if (void || !shown) { print "no figures: see the run log above" > "/dev/stderr"; exit 1 } }'
 
-.PHONY: venv typical corners test check core model twotone datasheet clean
+.PHONY: venv typical corners test check crossings layout core model twotone datasheet clean
 
 venv: $(VENV)/.ready
 
@@ -76,7 +76,7 @@ corners: venv
 test: venv
 	OPENBLAS_NUM_THREADS=1 PYTHONPATH=python $(PYTHON) -m pytest -p no:cacheprovider tests
 
-check: test
+check: test layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -87,10 +87,37 @@ check: test
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# Runs outside sign-off
+# ----------------------------------------------------------------------------
+# Each bench once at each crossing corner of sweeps/crossings.toml, both
+# ranges. The figures are printed a line per run and gate nothing.
+CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_hot_rc_low,ff_cold_rc_high
+
+crossings: venv
+	@mkdir -p build/crossings; \
+	for bench in quiescent sweep stability cm_kick function; do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --at high_range=0,1 \
+	    --samples 0 -j $(CORES) --out build/crossings/$$bench > build/crossings/$$bench.log; \
+	  grep -E "^$$bench [a-z0-9_]+ high_range=" build/crossings/$$bench.log \
+	    || { cat build/crossings/$$bench.log; exit 1; }; \
+	done
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+
+core:
+	$(MAKE) layout
+	$(SIGNOFF) run signoff/core.toml
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
 
-core model twotone datasheet:
+model twotone datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

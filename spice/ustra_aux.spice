@@ -42,24 +42,10 @@ xrcas   vcas_aux vcas_l vss sky130_fd_pr__res_high_po w=0.35 l=2.0
 xccas1  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xccas2  vcas_l cas_rc sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 * five 101 ohm units in parallel damp the decoupling loop, about 20 ohm
-xrcd1   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd2   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd3   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd4   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrcd5   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cw_gp   g_p  vss 30f
-cw_gn   g_n  vss 30f
-cw_dp   d_p  vss 40f
-cw_dn   d_n  vss 40f
-cw_pp   pa_p vss 80f
-cw_pn   pa_n vss 80f
-* Estimate of cascode drain to CS drain coupling with the cascode drains
-* collected at the finger ends on met3 and met4, away from the source strips
-cds_p   pa_p d_p  25f
-cds_n   pa_n d_n  25f
+xrcd1   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrcd2   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrcd3   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrcd4   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrcd5   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 .ends ustra_aux

@@ -8,11 +8,12 @@
 * Split input termination
 * ---------------------------------------------------------------------------
 * two halves of 100 ohm to a decoupled midpoint, so common mode is damped too,
-* each half two 101 ohm units of the widest drawable res_high_po
-xrt_p1  rfin_p term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrt_p2  rfin_p term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrt_n1  rfin_n term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrt_n2  rfin_n term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* each half two 101 ohm units of the widest drawable res_high_po, 0.51 um
+* long because the generator draws the body 0.16 um short of l
+xrt_p1  rfin_p term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrt_p2  rfin_p term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrt_n1  rfin_n term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrt_n2  rfin_n term_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xct     term_mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------------------
@@ -60,16 +61,5 @@ xrl_n   drv_n sw_n vss sky130_fd_pr__res_high_po w=2.85 l=1.61
 xsw_p   sw_p load_off load_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.16 ps=106.5
 xsw_n   sw_n load_off load_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.16 ps=106.5
 xcload  load_mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cw_ip   rfin_p vss 30f
-cw_in   rfin_n vss 30f
-cw_gp   g_p  vss 10f
-cw_gn   g_n  vss 10f
-cw_tl   tail vss 10f
-cw_dp   drv_p vss 30f
-cw_dn   drv_n vss 30f
 
 .ends ustra_driver

@@ -10,7 +10,7 @@
 
 .subckt ustra_supply_unit vdd vss
 xcap    vdd mid sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xres    mid vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xres    mid vss vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 .ends ustra_supply_unit
 
 .subckt ustra_supply vdd vss
