@@ -21,11 +21,13 @@ vrange  range 0 pwl(0 0 1u {high_range*vccd} 4u {high_range*vccd} 4.001u {(1 - h
 * ---------------------------------------------------------------------------
 rsrc_p  rfin_p 0 50
 rsrc_n  rfin_n 0 50
-xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra
+xdut    rfin_p rfin_n rfout range vdd vccd 0 vss_aux ustra
+* the auxiliary stage's own ground return, to read its idle current
+vvss_aux vss_aux 0 0
 rload   rfout 0 50
 
 .tran 10n 7u uic
-.save i(vvdd) i(vvccd) v(xdut.vg_drv) v(xdut.vtail) v(xdut.vcas_drv) v(xdut.vg_main)
+.save i(vvdd) i(vvccd) i(vvss_aux) v(xdut.vg_drv) v(xdut.vtail) v(xdut.vcas_drv) v(xdut.vg_main)
 + v(xdut.vcas_main) v(xdut.vg_aux) v(xdut.vcas_aux) v(xdut.load_off)
 + v(xdut.xdrv.d_p) v(xdut.xmain.d_p) v(xdut.xaux.d_p) v(xdut.xdrv.tail)
 
@@ -35,7 +37,9 @@ run
 let isupply = i(vvdd) + i(vvccd)
 meas tran isupply_avg avg isupply from=3u to=4u
 let iq_ma = -1000*isupply_avg
-print iq_ma
+meas tran iaux_avg avg i(vvss_aux) from=3u to=4u
+let iaux_idle_ua = 1e6*iaux_avg
+print iq_ma iaux_idle_ua
 
 * bias nodes just before RANGE flips
 meas tran vg_drv_v    find v(xdut.vg_drv)    at=4u
