@@ -10,7 +10,9 @@ Ustra design review
 
 The plan was reviewed before any circuit work, and a second set of cases was
 read from the plan and the specification later (N1 and N2). N3 was found in
-simulation while the first transistor-level cut was brought up. Each finding is listed with
+simulation while the first transistor-level cut was brought up. The first
+cut itself was then reviewed against the drawn core it must become (C1 to
+C7). Each finding is listed with
 the case that fails, its severity, what was changed and the row or run that
 covers it. A run named here is a ``signoff run signoff/ustra.toml`` row in CI
 unless it says otherwise.
@@ -67,9 +69,14 @@ unless it says otherwise.
      - A load of 100 ohm per drain with the knee at ss hot fails the P1dB
        floor.
      - moderate
-     - Primary and secondary set from the high-range drive sweep at tt; the
-       load per drain was not measured on its own.
-     - op1db_high at ss_hot; finished when the core is extracted.
+     - Primary and secondary were set in the high-range drive sweep at tt.
+       The coils alone load each drain with 54 ohm in parallel at tt (51 ohm
+       at ss_hot, 58 ohm at ff_cold), below the 80 to 85 ohm of the plan,
+       with 2.3 pF of drain capacitance tuning the primary. The lower load
+       trades current for a higher Psat, and PAE at P1dB stays above 30 %.
+     - coils_load bench (prints r_drain_ohm) and own row coil_loss (0.87 dB
+       against the 1.2 dB budget); op1db_high at ss_hot on the extracted
+       core.
    * - R7
      - Common-mode resonance of the centre-tapped windings is invisible to K
        through the ideal balun.
@@ -80,9 +87,12 @@ unless it says otherwise.
    * - R8
      - CI time on an extracted core with every finger a device.
      - serious
-     - Sweep of 19 steps of 20 cycles; extracted sweep time to be measured at
-       first extraction.
-     - CI wall time in each closing note; finished when the core is drawn.
+     - Sweep of 19 steps of 20 cycles. On the first extraction (765 devices
+       in the four leaves) it takes 331 s at tt against 17 s on the
+       schematic, so the auxiliary-bias fault was aimed at the quiescent
+       bench (13 s) instead of the sweep.
+     - CI wall time and each bench's time on the extraction in each closing
+       note.
    * - N1
      - The low-range driver cannot swing the main gates enough for 6 dBm at
        slow corners with a resistively loaded interstage.
@@ -97,8 +107,9 @@ unless it says otherwise.
        to about 1.2 V, and the low-range tail set so its bounded swing keeps
        the grounded gates below the ff threshold.
      - Own row aux_off_low (sweep bench, mean auxiliary current over the whole
-       low-range sweep, at most 0.1 mA) at every corner, and the planted
-       fault aux_bias_short, which it catches.
+       low-range sweep, at most 0.1 mA) at every corner, and own row
+       aux_idle_low (quiescent bench), which catches the planted fault
+       aux_bias_short.
    * - N3
      - Cascode gates charge their decoupling from feeds of a few microamperes
        and were not settled 1 us after power-up, most of all in the low range
@@ -110,12 +121,75 @@ unless it says otherwise.
      - Own rows bias_settle and range_settle (quiescent bench, every gate and
        cascode bias within 10 mV 1 us after the supply ramp and 1 us after
        RANGE flips) at every corner from both ranges, and the function rows.
+   * - C1
+     - Benches read device currents and unlabelled inner nets, which an
+       extracted leaf renumbers or drops, so every sweep row would be void on
+       the drawn core.
+     - serious
+     - The driver current comes from the interstage coil branches and the
+       main-plus-auxiliary current from the primary branches, which stay
+       schematic. The auxiliary stage returns through its own pin, vss_aux,
+       joined to vss at the pad, where the testbench reads its current. The
+       layout labels every inner net that a bench reads.
+     - Every row of ustra.toml simulated on the extracted leaves in CI, and
+       aux_bias_short caught by aux_idle_low.
+   * - C2
+     - The function bench stepped 4 ps through the whole bias settle, 129 s
+       a run on the schematic and far longer on the extraction.
+     - serious
+     - The bias settles under a 10 ns step, and a bench source repeated every
+       4 ps from the drive start forces the fine steps. 6.5 s on the
+       schematic, 0.013 dB from the old deck at tt.
+     - function and function_typ in CI; bench times in the closing note.
+   * - C3
+     - The low-range window was about 5 % of tail current wide between
+       pae_6dbm_low at ss_hot and aux_off_low at ff_hot.
+     - serious
+     - The low-range tail copies the peaked cascode reference, and that
+       mirror runs at L 2 um for settling, so the tail moves 15 % between
+       ss_hot and ff_hot instead of 60 %. With the tail 10 % down at ss_hot
+       and 10 % up at ff_hot both rows hold on the schematic (10.3 % and
+       0.018 mA). Design-failure note on the low-range tail window.
+     - Own rows pae_6dbm_low_mismatch and aux_off_low_mismatch (8 fixed-seed
+       samples at tt), and the moved-tail runs recorded in that note.
+   * - C4
+     - Drain-to-source coupling of the cascode fingers can push the nfet_01v8
+       stress past 1.8 V, and the margin was 0.146 V at ff_hot.
+     - serious
+     - 25 fF of coupling was put into the schematic as an estimate. The
+       largest pair turned out to be the driver gate against the substrate,
+       so the replica tail node was lowered to bring the driver gate bias
+       down. Stiffer cascode decoupling was tried and dropped, because it
+       broke bias settling. The layout collects the cascode drains at the
+       finger ends on metal3 and metal4, and extracts 25.8 fF a side.
+     - vmax_nfet_high and vmax_nfet_low on the extracted core at every
+       corner; own rows vgate_g5v0d10v5_high and vgate_g5v0d10v5_low.
+   * - C5
+     - MIM capacitors above 30 by 30 um and resistors of other widths cannot
+       be drawn by the kit's generators, and LVS would not see the resistor
+       values.
+     - serious
+     - Every passive was rewritten as generator units in parallel. The
+       101 ohm units are 0.51 um long, since the generator draws the body
+       0.16 um short and 0.34 um fails Magic's rules.
+     - lvs in core.toml; the block rows of core.toml print every resistor of
+       the drawn leaves.
+   * - C6
+     - No on-chip supply decoupling, so a common-mode kick left vdd ringing
+       through the bond wire.
+     - serious
+     - ustra_supply holds 87 pF, half of it damped by 101 ohm a unit. The
+       stability and cm_kick benches carry a bond wire of 1 nH and 0.1 ohm
+       on vdd and vss. Design-failure note on the package common mode.
+     - cm_decay, k_high, k_low, delta_high and delta_low with the package
+       model at every corner in both ranges.
 
 2 Changes since the plan
 ------------------------
 
 The first transistor-level cut changed the plan in the ways listed below.
-These changes have not yet had a review of their own.
+The review of the first cut (C1 to C7) read these changes with the rest of
+the netlists and benches.
 
 .. list-table::
    :header-rows: 1

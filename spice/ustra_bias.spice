@@ -64,10 +64,10 @@ XMmirror_cascode    mirror_cascode    mirror_cascode    vdd vdd sky130_fd_pr__pf
 XMmain_low     vg_main     mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.6   l=1   nf=3  ad=3.016   as=3.016   pd=21.96    ps=21.96
 * rest of 8 mA main stage plus the aux ladder current
 XMmain_high    main_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=82.4 l=1 nf=14 ad=11.948 as=13.6549 pd=86.46 ps=98.8114
-* 1.1 mA tail in the low range. It copies the peaked cascode reference, which
+* 1.4 mA tail in the low range. It copies the peaked cascode reference, which
 * rises far less at ff and 3.6 V than mirror_main, so the grounded aux gates
 * stay off at ff_hot while ss_hot still swings the main gates to 6 dBm.
-XMtail_low     vtail       mirror_cascode vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=46    l=2 nf=4  ad=6.67    as=7.8     pd=47.6     ps=55.7
+XMtail_low     vtail       mirror_cascode vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=57.5  l=2 nf=4  ad=8.34    as=9.75    pd=59.1     ps=69.2
 * rest of the 5 mA tail
 XMtail_high    tail_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=68.35 l=1 nf=12 ad=9.9107 as=11.5625 pd=71.83 ps=83.8017
 * driver finger current, 1.5 times a tail finger's

@@ -3,13 +3,16 @@
 * ============================================================================
 * Magic extracts no inductance, so these windings stay lumped and outside the
 * drawn core. Each winding has a series loss for a Q of 10 at 2.44 GHz.
-* lint tunes the power-stage gates and driver drains to 2.44 GHz. lpri and
+* lint tunes the power-stage gates and driver drains to 2.44 GHz on the
+* extracted capacitance of the drawn leaves. The low-range interstage is the
+* coil alone, with a loaded Q near 7, so 4.12 nH tuned on the schematic's
+* estimates left pae_6dbm_low at 5.8 % on the extraction at tt. lpri and
 * lsec were set in the high-range drive sweep at tt for P1dB and PAE, with
 * the drain capacitance tuning the primary. csec_w gives 1.64 pF, which
 * resonates lsec at 2.44 GHz.
 
 .subckt ustra_coils drv_p drv_n pa_p pa_n rfout vdd vss
-+ lint=4.12n kint=0.6 lpri=1.8n kpri=0.6 lsec=2.6n ksec=0.716 csec_w=28.6
++ lint=3.7n kint=0.6 lpri=1.8n kpri=0.6 lsec=2.6n ksec=0.716 csec_w=28.6
 
 * ---------------------------------------------------------------------------
 * Interstage centre-tapped coil
