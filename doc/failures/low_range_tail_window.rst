@@ -48,3 +48,33 @@ and 10 % up at ff_hot.
 The fourth attempt is the design. The cascode reference is peaked in two
 stages against vdd, and its nMOS and pMOS mirrors cancel most of the process
 shift, so the tail now moves 15 % between ss_hot and ff_hot instead of 60 %.
+
+On the first extraction of the drawn core, with the interstage coil
+re-centred to 3.7 nH, the low-range PAE at 6 dBm fell to 8.95 % at ss_hot,
+because the extracted gate and DC-block parasitics cost the low range about
+2 dB of gain there. The auxiliary current at ff_hot was only 0.0027 mA, so
+the tail was raised by 25 % (XMtail_low 46 um to 57.5 um, about 1.4 mA at
+tt), which the flatter reference allows.
+
+The moved-tail runs were made on that extraction with
+``signoff sim signoff/ustra.toml sweep --at high_range=0`` on a scratch copy
+whose XMtail_low was 10 % narrower (51.75 um, run at ss_hot) or 10 % wider
+(63.25 um, run at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Tail at 6 dBm
+     - PAE at 6 dBm
+     - Auxiliary mean current
+   * - ss_hot, tail 10 % down
+     - 1.13 mA
+     - 11.0 %
+     - 0.0008 mA
+   * - ff_hot, tail 10 % up
+     - 1.61 mA
+     - 9.9 %
+     - 0.038 mA
+
+Both pae_6dbm_low (at least 8 %) and aux_off_low (at most 0.1 mA) hold.
