@@ -2,11 +2,12 @@
 # Makefile  Ustra benches, tests and sign-off
 # ============================================================================
 
-RANGE   ?= high
-SIGNOFF ?= signoff
-CORES   ?= 2
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := ss_hot,ss_cold,ff_cold,ff_hot
+RANGE    ?= high
+SIGNOFF  ?= signoff
+PDK_ROOT ?= /opt/pdk
+CORES    ?= 2
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS  := ss_hot,ss_cold,ff_cold,ff_hot
 
 ifeq ($(RANGE),high)
 HIGH_RANGE := 1
