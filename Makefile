@@ -43,7 +43,7 @@ REPORT  := awk -v figures='$(FIGURES)' ' \
       split(items[i], pair, "="); printf "%-8s %-20s %s\n", corner, pair[1], pair[2]; shown++ } } \
   END { if (void || !shown) { print "no figures: see the run log above" > "/dev/stderr"; exit 1 } }'
 
-.PHONY: venv typical corners test check crossings layout core model twotone datasheet clean
+.PHONY: venv typical corners test check crossings imd3 layout core model twotone datasheet clean
 
 venv: $(VENV)/.ready
 
@@ -104,15 +104,35 @@ crossings: venv
 	done
 
 # ----------------------------------------------------------------------------
+# Transistor two-tone IMD3, outside sign-off
+# ----------------------------------------------------------------------------
+# IMD3 at 6 dBm total output at the five corners, high range, on the extracted
+# core, four drive levels from 2 dB below the small-signal estimate. Each
+# corner prints imd3_6dbm_dbc and its drive levels. A run takes about 35
+# minutes, so the corners go in parallel.
+
+imd3: venv layout
+	@mkdir -p build
+	@$(SIGNOFF) sim sweeps/ustra_sweeps.toml twotone --corner tt,$(CORNERS) --at high_range=1 \
+	  --at nlevels=4 --at below=2 --samples 0 -j 5 --out build/imd3 > build/imd3.log; \
+	for corner in tt $$(echo $(CORNERS) | tr ',' ' '); do \
+	  echo; grep -o "^twotone $$corner .*imd3_6dbm_dbc=[-0-9.e]*" build/imd3.log \
+	    | sed 's/ below=.*imd3_6dbm_dbc=/ imd3_6dbm_dbc=/' | grep . \
+	    || { cat build/imd3.log; exit 1; }; \
+	  sed -n 's/^level: //p' build/imd3/spec/twotone/$${corner}_*/post.log; \
+	done
+
+# ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
 
-core:
+core: venv
 	$(MAKE) layout
 	$(SIGNOFF) run signoff/core.toml
+	$(MAKE) typical RANGE=high
 
 # ----------------------------------------------------------------------------
 # Parts not built yet

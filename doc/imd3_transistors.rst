@@ -1,0 +1,473 @@
+.. ===========================================================================
+.. imd3_transistors.rst  Two-tone IMD3 of the transistor design
+.. ===========================================================================
+
+Ustra two-tone IMD3 on the transistors
+======================================
+
+In the high range the class-AB main stage compresses as its drain current
+swings past its quiescent value, and the class-C auxiliary stage expands as
+it starts to conduct. Their third-order products meet in the combining
+transformer and cancel in part. Where the cancellation falls is set by two
+bias feeds in ustra_bias: the auxiliary gate ladder, which holds vg_aux at a
+fixed fraction of vg_main, and the main-stage high-range feed XMmain_high.
+
+The IMD3 figures come from the schematic (transistor netlists of the kit's
+devices with estimated wire loads) with no mismatch. The drive-sweep figures
+of section 5 come from the extracted core. The row imd3_high (at most -25 dBc
+at 6 dBm total output) is judged on the model, which is fitted to these
+transistors and cannot do better than they do, so the transistors are held to
+-28 dBc at every corner.
+
+1 Testbench
+-----------
+
+benches/twotone.sp drives the amplifier with two equal tones and steps their
+level. Its settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Setting
+   * - Tones
+     - 2437.5 MHz and 2442.5 MHz, equal amplitude, in antiphase at time 0
+       so that the envelope starts from zero
+   * - Source and load
+     - 50 ohm source through the bench balun, 50 ohm at rfout
+   * - Range
+     - High (range at vccd), vss_aux tied to ground
+   * - Drive
+     - Six levels of total available power, 1 dB apart
+   * - First level
+     - 3 dB below the drive that gives 6 dBm at the small-signal gain,
+       rounded down to a whole dBm
+   * - Level length
+     - 250 ns, of which the last 200 ns (one period of the 5 MHz spacing)
+       are measured after 50 ns of settling
+   * - Time step
+     - 4 ps ceiling over the 1.5 us run
+   * - Figure
+     - imd3_6dbm_dbc, interpolated linearly in dB against total output
+       power at 6 dBm
+
+The small-signal transducer gain comes from an AC analysis at 2.44 GHz run
+before the transient, so the levels bracket 6 dBm at every corner without a
+table of drives. The post script (``python3 -m ustra_measure.twotone``)
+reads the wrdata file, takes the tones and both third-order products of each
+level by single-bin DFT over its window, and prints a row a level (available
+power, total output power, gain, lower and upper product, IMD3). It also
+writes the rows to twotone_levels.csv in the run folder. Total output power is
+the sum of the two tone powers, and IMD3 is the worse product against the
+stronger tone. The script fails when the total output never reaches 6 dBm,
+when the first level already lies above it, or when the run is cut short.
+
+2 Runs
+------
+
+The IMD3 figures of section 3 were made on 2026-12-21 with::
+
+    signoff sim sweeps/ustra_sweeps.toml twotone --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at high_range=1
+
+which is what ``make imd3`` runs. sweeps/ustra_sweeps.toml copies the five
+corners of the locked limits and simulates the schematic of every leaf. One
+corner takes 140 s to 150 s on one ngspice thread, and the five take about
+8 minutes on two. The same bench on the extracted core had not finished
+after 20 minutes at tt, so it is not run there.
+
+3 IMD3 against output power
+---------------------------
+
+The first table gives each level as total output power and IMD3 with the
+previous bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 13 13 13 13 13 13
+
+   * - Corner
+     - At 6 dBm (dBc)
+     - Level 1 (dBm / dBc)
+     - Level 2
+     - Level 3
+     - Level 4
+     - Level 5
+     - Level 6
+   * - tt
+     - -26.4
+     - 3.1 / -29.2
+     - 4.3 / -27.9
+     - 5.5 / -26.8
+     - 6.7 / -25.8
+     - 8.0 / -25.0
+     - 9.3 / -24.6
+   * - ss_hot
+     - -25.6
+     - 3.2 / -28.1
+     - 4.4 / -26.8
+     - 5.7 / -25.7
+     - 7.0 / -25.1
+     - 8.2 / -24.9
+     - 9.4 / -25.3
+   * - ss_cold
+     - -24.2
+     - 2.5 / -28.6
+     - 3.7 / -26.6
+     - 5.0 / -25.0
+     - 6.3 / -23.9
+     - 7.6 / -23.5
+     - 8.9 / -23.6
+   * - ff_cold
+     - -27.4
+     - 2.1 / -31.6
+     - 3.2 / -30.3
+     - 4.2 / -29.1
+     - 5.3 / -28.0
+     - 6.5 / -27.0
+     - 7.7 / -26.1
+   * - ff_hot
+     - -32.1
+     - 3.2 / -35.1
+     - 4.2 / -33.8
+     - 5.3 / -32.7
+     - 6.5 / -31.7
+     - 7.6 / -30.9
+     - 8.7 / -30.2
+
+The second table gives the same with the bias of section 4. Every corner is
+at -28.6 dBc or better at 6 dBm, and ff_hot, the only corner that lost, is the
+worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 13 13 13 13 13 13
+
+   * - Corner
+     - At 6 dBm (dBc)
+     - Level 1 (dBm / dBc)
+     - Level 2
+     - Level 3
+     - Level 4
+     - Level 5
+     - Level 6
+   * - tt
+     - -29.7
+     - 1.9 / -37.5
+     - 2.8 / -35.5
+     - 3.7 / -33.6
+     - 4.6 / -31.8
+     - 5.6 / -30.2
+     - 6.6 / -28.7
+   * - ss_hot
+     - -29.6
+     - 2.5 / -36.9
+     - 3.5 / -34.7
+     - 4.5 / -32.4
+     - 5.5 / -30.3
+     - 6.6 / -28.5
+     - 7.8 / -27.3
+   * - ss_cold
+     - -33.1
+     - 2.4 / -43.9
+     - 3.4 / -51.5
+     - 4.3 / -44.2
+     - 5.3 / -36.5
+     - 6.2 / -32.0
+     - 7.2 / -29.4
+   * - ff_cold
+     - -30.5
+     - 2.4 / -37.4
+     - 3.4 / -35.7
+     - 4.3 / -33.9
+     - 5.2 / -32.1
+     - 6.1 / -30.4
+     - 7.0 / -28.7
+   * - ff_hot
+     - -28.6
+     - 2.4 / -33.7
+     - 3.3 / -32.1
+     - 4.3 / -30.7
+     - 5.2 / -29.4
+     - 6.2 / -28.4
+     - 7.2 / -27.7
+
+4 Bias
+------
+
+The devices below were changed in ustra_bias. The ladder keeps about the same
+total length, so its current (about 26 uA at tt, drawn from the main feed)
+hardly moves. Neither device carries current in the low range, where
+XMaux_connect opens the ladder, XMaux_ground holds vg_aux at vss and
+XMmain_switch cuts XMmain_high off, so the low range is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 30
+
+   * - Device
+     - Before
+     - After
+   * - XRaux_upper
+     - res_high_po w=1.41 l=30.9
+     - res_high_po w=1.41 l=51
+   * - XRaux_lower
+     - res_high_po w=1.41 l=100.7
+     - res_high_po w=1.41 l=81
+   * - XMmain_high
+     - w=82.4 l=1 nf=14
+     - w=70 l=1 nf=14
+
+The bias points that result at tt are given below, from the operating point
+of the tt runs of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Quantity at tt
+     - Before
+     - After
+   * - vg_main
+     - 0.816 V
+     - 0.804 V
+   * - vg_aux
+     - 0.606 V
+     - 0.481 V
+   * - vg_aux over vg_main
+     - 0.74
+     - 0.60
+   * - Main and auxiliary stages, idle
+     - 8.9 mA
+     - 7.6 mA
+
+With the old ladder the auxiliary stage starts to conduct below 6 dBm, and
+its expansion outweighs the compression of the main stage and the driver. The
+gain then rises by 1.1 dB to 1.4 dB across the six levels at tt, ss_hot and
+ss_cold. With the new bias it stays within 0.5 dB at every corner. A lower
+ladder tap moves the turn-on above 6 dBm, and a lower main feed moves the main
+stage toward class B, where its own expansion offsets part of its
+compression. Each change alone
+improved IMD3 at 6 dBm at tt and ss_cold, and together they gave the best
+worst corner of the settings tried. ff_hot moves the other way, because it
+met the target through early auxiliary turn-on.
+
+The settings tried are listed below as IMD3 at 6 dBm in dBc. The ladder tap
+is vg_aux over the top of the ladder. The first rows were run with the
+interstage coil at 4.12 nH, before it was re-centred on the extracted core,
+and the last rows with it at 3.7 nH. A blank was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 11 11 11 11 11 12
+
+   * - Ladder tap
+     - XMmain_high w (um)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Interstage coil
+   * - 0.76
+     - 82.4
+     - -28.3
+     - -27.9
+     - -25.5
+     - -28.6
+     - -34.7
+     - 4.12 nH
+   * - 0.64
+     - 82.4
+     - -28.9
+     - -29.2
+     - -30.2
+     - -30.0
+     - -30.2
+     - 4.12 nH
+   * - 0.64
+     - 100
+     - -28.4
+     -
+     -
+     -
+     -
+     - 4.12 nH
+   * - 0.64
+     - 70
+     - -29.5
+     - -29.8
+     - -30.7
+     -
+     -
+     - 4.12 nH
+   * - 0.64
+     - 55
+     - -30.5
+     -
+     -
+     -
+     -
+     - 4.12 nH
+   * - 0.61
+     - 82.4
+     - -29.4
+     -
+     -
+     -
+     -
+     - 4.12 nH
+   * - 0.61
+     - 70
+     - -30.3
+     - -30.6
+     - -32.7
+     - -31.0
+     - -29.8
+     - 4.12 nH
+   * - 0.61
+     - 60
+     -
+     -
+     -
+     -
+     - -29.9
+     - 4.12 nH
+   * - 0.61
+     - 55
+     - -31.9
+     -
+     -
+     -
+     -
+     - 4.12 nH
+   * - 0.62
+     - 70
+     - -30.1
+     -
+     -
+     -
+     - -29.8
+     - 4.12 nH
+   * - 0.58
+     - 70
+     - -31.2
+     -
+     -
+     -
+     -
+     - 4.12 nH
+   * - 0.64
+     - 70
+     -
+     -
+     - -30.4
+     -
+     - -28.8
+     - 3.7 nH
+   * - 0.68
+     - 70
+     -
+     -
+     - -28.7
+     -
+     - -29.0
+     - 3.7 nH
+
+A main feed below 70 um improves tt further but costs small-signal gain
+(17.2 dB at ss_hot with 55 um and the 4.12 nH coil), and a tap above 0.64
+loses ss_cold faster than it helps ff_hot, so 0.61 and 70 um were kept.
+
+5 High-range figures with the new bias
+--------------------------------------
+
+The high-range drive sweep and the quiescent bench were run with the new
+bias on the extracted core (the coils and the vdd decoupling stay schematic),
+with no mismatch, on 2026-12-21 and 2026-12-22, by::
+
+    signoff sim signoff/ustra.toml sweep --corner CORNER --at high_range=1 --samples 0
+    signoff sim signoff/ustra.toml quiescent --corner tt --at high_range=1 --samples 0
+
+One extracted sweep takes 390 s to 440 s. The figures are listed below
+against the limits of the specification, with the previous bias in
+parentheses where it was run on the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 13 13 13 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Small-signal gain (dB)
+     - at least 16
+     - 20.4 (20.6)
+     - 18.1
+     - 18.7
+     - 20.7 (21.2)
+   * - Output P1dB (dBm)
+     - at least 13
+     - 16.1 (17.0)
+     - 15.1
+     - 14.7
+     - 16.4 (17.7)
+   * - PAE at P1dB (%)
+     - at least 12
+     - 34.5 (36.5)
+     - 32.3
+     - 33.5
+     - 31.2 (35.2)
+   * - Largest nfet_01v8 terminal voltage (V)
+     - at most 1.8
+     - 1.572 (1.521)
+     - 1.558
+     - 1.491
+     - 1.602 (1.567)
+
+The uneven bias now extends P1dB less, because the auxiliary stage turns on
+later. P1dB falls by about 1 dB, and ss_cold keeps 1.7 dB over its limit.
+The largest nfet_01v8 voltage at ff_hot rises to 1.602 V, which is within the
+1.8 V rating but 2 mV over the 0.2 V margin that the design keeps. On the
+schematic at ff_hot the largest spread is on the main common-source pair, and
+it falls from 1.676 V to 1.642 V with the new bias, so the rise on the
+extracted core is not yet explained.
+
+The quiescent current at tt is given below. The low range was run too and is
+unchanged (3.737 mA, vg_aux at vss).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Quiescent figure at tt, high range
+     - Limit
+     - Before
+     - After
+   * - Supply current iq_ma
+     - at most 45 mA
+     - 14.06 mA
+     - 12.75 mA
+   * - Auxiliary idle current iaux_idle_ua
+     -
+     - 311 uA
+     - 21 uA
+   * - Bias settling after power-up settle_mv
+     - at most 10 mV
+     - 0.009 mV
+     - 0.037 mV
+
+6 Limits of these figures
+-------------------------
+
+The IMD3 figures are on the schematic, while the interstage coil (3.7 nH) is
+centred on the extracted core. On the schematic the interstage is therefore
+off its centre, and the gain at 6 dBm is about 2 dB under its extracted value
+(17.6 dB at tt against 20.4 dB). The drive sweep on the schematic with this
+coil gives an output P1dB of 11.5 dBm at ss_cold with the new bias, against
+14.7 dBm on the extracted core, so the schematic no longer stands for the
+high-range rows. The two-tone bench on the extracted core at the five corners,
+and mismatch samples, remain to be run before the model is fitted. ff_hot is
+only 0.6 dB inside the -28 dBc target.

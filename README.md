@@ -15,14 +15,18 @@ and driver bias are lowered for short links.
                ustra_driver              ustra_coils        ustra_main (class AB)        ustra_coils
  rfin_p/n ── term + CS + cascode ── drv_p/n ── L_int ──┬── DC block ── CS + cascode ──┬── pa_p/n ── T_comb ── C_s ── rfout
              tail, switched load              (ct vdd) └── DC block ── CS + cascode ──┘  (ct vdd)             (50 ohm)
-                                                          ustra_aux (class C)
+                                                          ustra_aux (class C, vss_aux)
                   ▲ vg_drv vtail vcas_drv load_off    ▲ vg_main vcas_main   ▲ vg_aux vcas_aux
                   └───────────── ustra_bias (ustra_replica, references, RANGE level shifter) ── range
+                                                      ustra_supply (vdd decoupling, 87 pF)
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`. The coils and
-the transformer are lumped coupled inductors with a Q of 10 at 2.44 GHz and
-stay outside the drawn core.
+Each block is one hand-written SPICE subcircuit in `spice/`. The driver,
+the main and auxiliary stages and the replica are drawn by `layout/core.tcl`
+from the kit's Magic device generators and are simulated from their
+extraction. The coils and the transformer are lumped coupled inductors with
+a Q of 10 at 2.44 GHz and stay outside the drawn core, as do the bias
+generator and the vdd decoupling.
 
 ## 2 Ports
 
@@ -36,8 +40,20 @@ The top-level subcircuit `ustra` (`spice/ustra.spice`) has these ports.
 | vdd | supply | 3.0 to 3.6 V | PA supply, coil centre taps, bias references |
 | vccd | supply | 1.62 to 1.98 V | Logic level of RANGE |
 | vss | ground | 0 V | Ground and substrate |
+| vss_aux | ground | 0 V | Source return of the auxiliary stage, joined to vss at the pad |
 
-## 3 Results
+## 3 Conditions
+
+Every figure is taken at the five corners of the locked limits: tt (3.3 V,
+27 C), ss_hot and ss_cold (3.0 V, 85 C and -40 C, resistors and capacitors
+high) and ff_cold and ff_hot (3.6 V, -40 C and 85 C, resistors and
+capacitors low). The drive comes from a 50 ohm source at 2.44 GHz through an
+ideal bench balun, and rfout is loaded with 50 ohm. The stability and
+common-mode kick testbenches add a package model of one bond wire of 1 nH
+and 0.1 ohm on vdd and one on vss (`benches/bench_package.spice`), with the
+drive referred to the die ground and the supply and load on the board.
+
+## 4 Results
 
 The table below is copied from `spec/table.md` of the whole
 `signoff run signoff/ustra.toml` made on this tree on 2026-12-21, which ended
@@ -73,33 +89,47 @@ same run. What is open is listed in `signoff/pending`.
 | Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 6.472 | mV | ss_cold high_range=1 | 0.0002 | 6.472 | met on the schematic |
 | Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors | at most 10 | 0.278 | mV | ss_hot high_range=1 | 0.0017 | 0.278 | met on the schematic |
 
-## 4 Use
+## 5 Use
 
-The project needs ngspice, Python 3 with numpy and pytest, and the machine's
+The project needs ngspice, Magic, Python 3 (the Makefile makes its own
+virtual environment in build/venv with numpy and pytest) and the machine's
 sign-off command `signoff`, which judges every row of the specification over
-the corners. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which `make check` prints.
+the corners and checks the drawn core. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which `make check` prints.
 
-Set up and run the main job, the high-range drive sweep at the typical corner:
+Run the main job, the high-range drive sweep at the typical corner on the
+extracted core, which prints the step table and the figures:
 
-    python3 -m pip install numpy pytest && make typical RANGE=high
+    make typical RANGE=high
 
-Run the tests and the whole sign-off, as CI does:
+Run the tests, draw the core and run the whole sign-off on every
+configuration, as CI does:
 
     make check
 
-`make corners RANGE=low` repeats the sweep at the four outer corners. The
-targets `make core`, `make model`, `make twotone` and `make datasheet` are not
-built yet and fail with a message.
+The other targets are listed below.
 
-## 5 Layout of the repository
+| Target | What it does |
+|---|---|
+| `make corners RANGE=low` | The drive sweep at the four outer corners, each figure named with its corner |
+| `make layout` | Draws the core into build/layout |
+| `make core` | Draws the core, runs drc, lvs, pex and the block rows of `signoff/core.toml`, then a short sweep at tt on the extraction |
+| `make crossings` | Each bench once at the crossing corners of `sweeps/crossings.toml`, outside sign-off |
+| `make imd3` | Transistor two-tone IMD3 against output power at the five corners, outside sign-off |
+
+The targets `make model`, `make twotone` and `make datasheet` are not built
+yet and fail with a message.
+
+## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block |
-| benches/ | ngspice decks named after the benches of `signoff/ustra.toml` |
+| layout/ | Magic script of the drawn core and the script of its picture |
+| benches/ | ngspice decks named after the benches of the configurations |
 | python/ustra_measure/ | Tone, P1dB, PAE and IMD3 measurements in numpy |
-| tests/ | pytest tests of the measurements |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table and notes on design failures |
+| tests/ | pytest tests of the measurements, and the planted faults in tests/cases/faults |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| sweeps/ | Configurations of the runs outside sign-off |
+| doc/ | Design review table, records of the runs outside sign-off, notes on design failures, the picture of the core |
