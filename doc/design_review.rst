@@ -209,3 +209,31 @@ the netlists and benches.
    * - Driver tail 192 um at L = 0.5 um
      - A lower saturation voltage lets the driver gate bias stay under
        1.3 V at tt, so the +5 dBm input swing keeps the pair below 1.8 V.
+
+The repairs of C1 to C7 changed the design again in the ways listed below.
+They have not had a review of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Reason
+   * - Auxiliary stage on its own ground pin, vss_aux, joined to vss at the
+       pad
+     - C1: the auxiliary current alone is read there on the extracted core.
+       Bonded apart, the grounds let the high range oscillate (C6).
+   * - ustra_supply, 87 pF of vdd decoupling, half damped
+     - C6.
+   * - Replica tail node 0.25 V instead of 0.32 V
+     - C4: the driver gate, not a common-source drain, set the stress figure.
+   * - Low-range tail from the peaked cascode reference, every copy of that
+       mirror at L 2 um, about 1.4 mA at tt
+     - C3, and the extracted low-range gain at ss_hot.
+   * - Main stage about 7 mA idle, auxiliary gate at 0.60 of the main gate
+     - C7: third-order cancellation near 6 dBm output. P1dB falls about
+       1 dB at each corner.
+   * - Auxiliary cascode trim at its shortest, vcas_aux about 40 mV lower
+     - C4 again, after the C7 bias deepened the auxiliary gate trough.
+   * - Interstage coil 3.7 nH instead of 4.12 nH
+     - Re-centred on the extracted capacitance of the drawn core.

@@ -20,3 +20,11 @@ gain, P1dB and PAE moved by less than 0.2 dB and 0.3 points at every corner.
 A wider driver pair (24 fingers) was also tried. It lowered the driver gate
 but raised the gain by 1.3 dB, so the main gate reached 1.617 V at ff_hot,
 and it was dropped.
+
+The bias for third-order cancellation moved the auxiliary gate from 0.74
+to 0.60 of the main gate voltage. On the extracted core the auxiliary gate
+trough then sat 1.602 V below its cut-off drain at ff_hot in the high range,
+2 mV over the 1.6 V target. The cut-off drain floats up to about one
+threshold below the cascode gate, so the auxiliary trim resistor of the
+cascode stack (XRcascode_aux_trim) was cut to its shortest drawable length,
+which lowers vcas_aux by about 40 mV in both ranges.
