@@ -12,9 +12,8 @@ transformer and cancel in part. Where the cancellation falls is set by two
 bias feeds in ustra_bias: the auxiliary gate ladder, which holds vg_aux at a
 fixed fraction of vg_main, and the main-stage high-range feed XMmain_high.
 
-The IMD3 figures come from the schematic (transistor netlists of the kit's
-devices with estimated wire loads) with no mismatch. The drive-sweep figures
-of section 5 come from the extracted core. The row imd3_high (at most -25 dBc
+The bias was searched on the schematic (section 3), and the chosen bias was
+then run on the extracted core (section 6), both with no mismatch. The row imd3_high (at most -25 dBc
 at 6 dBm total output) is judged on the model, which is fitted to these
 transistors and cannot do better than they do, so the transistors are held to
 -28 dBc at every corner.
@@ -66,18 +65,20 @@ when the first level already lies above it, or when the run is cut short.
 2 Runs
 ------
 
-The IMD3 figures of section 3 were made on 2026-12-21 with::
+The search of sections 3 and 4 was made on 2026-12-21 on the schematic of
+every leaf, with six levels a corner, by::
 
     signoff sim sweeps/ustra_sweeps.toml twotone --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at high_range=1
 
-which is what ``make imd3`` runs. sweeps/ustra_sweeps.toml copies the five
-corners of the locked limits and simulates the schematic of every leaf. One
-corner takes 140 s to 150 s on one ngspice thread, and the five take about
-8 minutes on two. The same bench on the extracted core had not finished
-after 20 minutes at tt, so it is not run there.
+with the leaves' layout keys taken out of a scratch copy of
+sweeps/ustra_sweeps.toml. One corner took 140 s to 150 s on one ngspice
+thread. ``make imd3`` now runs the bench on the extracted core, where six
+levels do not finish within 20 minutes, so it runs four levels a corner
+(``--at nlevels=4 --at below=2``), about 35 minutes a corner with the five
+corners in parallel.
 
-3 IMD3 against output power
----------------------------
+3 IMD3 against output power on the schematic
+--------------------------------------------
 
 The first table gives each level as total output power and IMD3 with the
 previous bias.
@@ -217,6 +218,14 @@ XMmain_switch cuts XMmain_high off, so the low range is unchanged.
    * - XMmain_high
      - w=82.4 l=1 nf=14
      - w=70 l=1 nf=14
+   * - XRcascode_aux_trim
+     - res_high_po w=2.85 l=7.51
+     - res_high_po w=2.85 l=0.51
+
+The last change came after the search. It lowers vcas_aux by about 40 mV,
+to keep the deeper auxiliary gate trough inside the stress margin at ff_hot
+(design-failure note on the driver gate stress), and was not in the
+schematic runs of section 3.
 
 The bias points that result at tt are given below, from the operating point
 of the tt runs of section 3.

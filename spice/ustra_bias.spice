@@ -62,9 +62,8 @@ XMmirror_cascode    mirror_cascode    mirror_cascode    vdd vdd sky130_fd_pr__pf
 * ----------------------------------------------------------------------------
 * 2 mA main stage in the low range
 XMmain_low     vg_main     mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.6   l=1   nf=3  ad=3.016   as=3.016   pd=21.96    ps=21.96
-* rest of the 7 mA main stage plus the aux ladder current, set with the aux
-* ladder for third-order cancellation near 6 dBm output
-XMmain_high    main_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=70     l=1   nf=14 ad=10.15   as=11.6    pd=74.06    ps=84.64
+* rest of the 8 mA main stage plus the aux ladder current
+XMmain_high    main_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=82.4   l=1   nf=14 ad=11.948  as=13.655  pd=86.46    ps=98.81
 * 1.4 mA tail in the low range. It copies the peaked cascode reference, which
 * rises far less at ff and 3.6 V than mirror_main, so the grounded aux gates
 * stay off at ff_hot while ss_hot still swings the main gates to 6 dBm.
@@ -123,8 +122,8 @@ XMcascode_drive_foot cascode_drive_source cascode_drive_source cascode_drive_tri
 * driver trim
 XRcascode_drive_trim cascode_drive_trim vss              vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 * Aux trim at its shortest. The lower cascode gate keeps the cut-off aux
-* drain low enough that the deeper aux gate trough of the cancellation bias
-* stays 0.2 V inside the nfet_01v8 rating at ff_hot.
+* drain, and with it the aux gate-to-drain voltage, well inside the
+* nfet_01v8 rating at ff_hot.
 XRcascode_aux_trim   cascode_aux_source cascode_aux_foot vss sky130_fd_pr__res_high_po w=2.85 l=0.51
 * aux CS drain near 1.0 V at its class-C current
 XMcascode_aux_foot  cascode_aux_foot cascode_aux_foot vss                vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
@@ -138,9 +137,11 @@ XRcascode_aux_bypass cascode_aux_bypass vss vss sky130_fd_pr__res_high_po w=1.41
 * ----------------------------------------------------------------------------
 * small against the ladder
 XMaux_connect vg_main high_range aux_top vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vg_aux at 0.60 of vg_main, about 26 uA for settling
-XRaux_upper aux_top vg_aux vss sky130_fd_pr__res_high_po w=1.41 l=51
-XRaux_lower vg_aux  vss    vss sky130_fd_pr__res_high_po w=1.41 l=81
+* vg_aux at 0.74 of vg_main, about 29 uA for settling. A lower tap improves
+* IMD3 at 6 dBm but lets the gain droop more than 1 dB before the aux stage
+* turns on at ff_cold, which moves P1dB down to about 11 dBm.
+XRaux_upper aux_top vg_aux vss sky130_fd_pr__res_high_po w=1.41 l=30.9
+XRaux_lower vg_aux  vss    vss sky130_fd_pr__res_high_po w=1.41 l=100.7
 * small, no current when on
 XMaux_ground vg_aux low_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
