@@ -183,6 +183,17 @@ unless it says otherwise.
        on vdd and vss. Design-failure note on the package common mode.
      - cm_decay, k_high, k_low, delta_high and delta_low with the package
        model at every corner in both ranges.
+   * - C7
+     - IMD3 at 6 dBm total output has no margin on the transistors (-25.0
+       dBc at ss_cold on the schematic), and the model will inherit it.
+     - serious
+     - Not fixed. A lower auxiliary tap and main current gave -29.8 dBc or
+       better on the extracted core, but cut the output P1dB at ff_cold to
+       11.2 dBm, because the gain there droops 1.3 dB before the auxiliary
+       stage turns on. The first cut's bias was kept. Design-failure note on
+       the cancellation bias.
+     - ``make imd3`` (transistor two-tone bench, recorded in the record of
+       the transistor two-tone runs); pending row imd3_cancellation.
 
 2 Changes since the plan
 ------------------------
@@ -230,10 +241,8 @@ They have not had a review of their own.
    * - Low-range tail from the peaked cascode reference, every copy of that
        mirror at L 2 um, about 1.4 mA at tt
      - C3, and the extracted low-range gain at ss_hot.
-   * - Main stage about 7 mA idle, auxiliary gate at 0.60 of the main gate
-     - C7: third-order cancellation near 6 dBm output. P1dB falls about
-       1 dB at each corner.
    * - Auxiliary cascode trim at its shortest, vcas_aux about 40 mV lower
-     - C4 again, after the C7 bias deepened the auxiliary gate trough.
+     - C4 again: a tried C7 bias deepened the auxiliary gate trough past the
+       stress margin at ff_hot. The trim was kept with the first cut's bias.
    * - Interstage coil 3.7 nH instead of 4.12 nH
      - Re-centred on the extracted capacitance of the drawn core.

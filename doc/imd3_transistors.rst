@@ -13,7 +13,9 @@ bias feeds in ustra_bias: the auxiliary gate ladder, which holds vg_aux at a
 fixed fraction of vg_main, and the main-stage high-range feed XMmain_high.
 
 The bias was searched on the schematic (section 3), and the chosen bias was
-then run on the extracted core (section 6), both with no mismatch. The row imd3_high (at most -25 dBc
+then run on the extracted core (section 5), both with no mismatch. That bias
+was not kept, because it cut the output P1dB at ff_cold below its limit
+(section 6). The row imd3_high (at most -25 dBc
 at 6 dBm total output) is judged on the model, which is fitted to these
 transistors and cannot do better than they do, so the transistors are held to
 -28 dBc at every corner.
@@ -193,10 +195,10 @@ worst.
      - 6.2 / -28.4
      - 7.2 / -27.7
 
-4 Bias
-------
+4 Bias tried
+------------
 
-The devices below were changed in ustra_bias. The ladder keeps about the same
+The devices below were changed in ustra_bias for the runs of section 5. The ladder keeps about the same
 total length, so its current (about 26 uA at tt, drawn from the main feed)
 hardly moves. Neither device carries current in the low range, where
 XMaux_connect opens the ladder, XMaux_ground holds vg_aux at vss and
@@ -225,7 +227,8 @@ XMmain_switch cuts XMmain_high off, so the low range is unchanged.
 The last change came after the search. It lowers vcas_aux by about 40 mV,
 to keep the deeper auxiliary gate trough inside the stress margin at ff_hot
 (design-failure note on the driver gate stress), and was not in the
-schematic runs of section 3.
+schematic runs of section 3. It is the one change of this table that the
+design keeps.
 
 The bias points that result at tt are given below, from the operating point
 of the tt runs of section 3.
@@ -387,96 +390,57 @@ A main feed below 70 um improves tt further but costs small-signal gain
 (17.2 dB at ss_hot with 55 um and the 4.12 nH coil), and a tap above 0.64
 loses ss_cold faster than it helps ff_hot, so 0.61 and 70 um were kept.
 
-5 High-range figures with the new bias
+5 The tried bias on the extracted core
 --------------------------------------
 
-The high-range drive sweep and the quiescent bench were run with the new
-bias on the extracted core (the coils and the vdd decoupling stay schematic),
-with no mismatch, on 2026-12-21 and 2026-12-22, by::
+The two-tone bench ran on the extracted core (the coils, bias generator and
+vdd decoupling from the schematic) on 2026-12-22 with four levels a corner,
+by::
 
-    signoff sim signoff/ustra.toml sweep --corner CORNER --at high_range=1 --samples 0
-    signoff sim signoff/ustra.toml quiescent --corner tt --at high_range=1 --samples 0
+    signoff sim sweeps/ustra_sweeps.toml twotone --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at high_range=1 --at nlevels=4 --at below=2 --samples 0
 
-One extracted sweep takes 390 s to 440 s. The figures are listed below
-against the limits of the specification, with the previous bias in
-parentheses where it was run on the same tree.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 13 13 13 15
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-   * - Small-signal gain (dB)
-     - at least 16
-     - 20.4 (20.6)
-     - 18.1
-     - 18.7
-     - 20.7 (21.2)
-   * - Output P1dB (dBm)
-     - at least 13
-     - 16.1 (17.0)
-     - 15.1
-     - 14.7
-     - 16.4 (17.7)
-   * - PAE at P1dB (%)
-     - at least 12
-     - 34.5 (36.5)
-     - 32.3
-     - 33.5
-     - 31.2 (35.2)
-   * - Largest nfet_01v8 terminal voltage (V)
-     - at most 1.8
-     - 1.572 (1.521)
-     - 1.558
-     - 1.491
-     - 1.602 (1.567)
-
-The uneven bias now extends P1dB less, because the auxiliary stage turns on
-later. P1dB falls by about 1 dB, and ss_cold keeps 1.7 dB over its limit.
-The largest nfet_01v8 voltage at ff_hot rises to 1.602 V, which is within the
-1.8 V rating but 2 mV over the 0.2 V margin that the design keeps. On the
-schematic at ff_hot the largest spread is on the main common-source pair, and
-it falls from 1.676 V to 1.642 V with the new bias, so the rise on the
-extracted core is not yet explained.
-
-The quiescent current at tt is given below. The low range was run too and is
-unchanged (3.737 mA, vg_aux at vss).
+At tt, ss_hot and ff_cold the four levels stopped short of 6 dBm total
+output, so the post script refused the run, and the table gives the highest
+level instead. The per-level figures of those corners were read from the same
+wrdata files with the functions of ustra_measure.twotone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 16 28 28
 
-   * - Quiescent figure at tt, high range
-     - Limit
-     - Before
-     - After
-   * - Supply current iq_ma
-     - at most 45 mA
-     - 14.06 mA
-     - 12.75 mA
-   * - Auxiliary idle current iaux_idle_ua
-     -
-     - 311 uA
-     - 21 uA
-   * - Bias settling after power-up settle_mv
-     - at most 10 mV
-     - 0.009 mV
-     - 0.037 mV
+   * - Corner
+     - IMD3 at 6 dBm (dBc)
+     - Highest level (dBm / dBc)
+   * - tt
+     - not reached
+     - 5.9 / -30.5
+   * - ss_hot
+     - not reached
+     - 5.8 / -31.9
+   * - ss_cold
+     - -33.5
+     - 7.1 / -30.6
+   * - ff_cold
+     - not reached
+     - 5.5 / -31.5
+   * - ff_hot
+     - -29.8
+     - 6.1 / -29.6
 
-6 Limits of these figures
--------------------------
+The high-range drive sweep with this bias met gain, P1dB, PAE and the stress
+rows at tt, ss_hot, ss_cold and ff_hot, but the whole sign-off run then
+read an output P1dB of 11.2 dBm at ff_cold.
 
-The IMD3 figures are on the schematic, while the interstage coil (3.7 nH) is
-centred on the extracted core. On the schematic the interstage is therefore
-off its centre, and the gain at 6 dBm is about 2 dB under its extracted value
-(17.6 dB at tt against 20.4 dB). The drive sweep on the schematic with this
-coil gives an output P1dB of 11.5 dBm at ss_cold with the new bias, against
-14.7 dBm on the extracted core, so the schematic no longer stands for the
-high-range rows. The two-tone bench on the extracted core at the five corners,
-and mismatch samples, remain to be run before the model is fitted. ff_hot is
-only 0.6 dB inside the -28 dBc target.
+6 Outcome
+---------
+
+At ff_cold the driver and the main stage lose about 1.3 dB of gain between
+-25 dBm and -10 dBm available input before the auxiliary stage turns on, and
+P1dB is taken where the gain first falls 1 dB below the small-signal gain.
+With the lower tap the auxiliary stage turns on too late to hold the gain,
+and the P1dB falls from about 17 dBm to about 11 dBm. Taps of 0.64 and 0.67
+failed in the same way and 0.70 passed with 0.15 dB to spare (design-failure
+note on the cancellation bias), so the first cut's tap of 0.74 and its
+8 mA main feed were kept. The transistor IMD3 at 6 dBm therefore keeps the
+margin of the first cut, and the aim of -28 dBc stays open in the pending
+list.

@@ -28,3 +28,6 @@ trough then sat 1.602 V below its cut-off drain at ff_hot in the high range,
 threshold below the cascode gate, so the auxiliary trim resistor of the
 cascode stack (XRcascode_aux_trim) was cut to its shortest drawable length,
 which lowers vcas_aux by about 40 mV in both ranges.
+That bias was later dropped for the first cut's (note on the cancellation
+bias), and the shorter trim was kept, which leaves more stress margin with
+either bias.
