@@ -56,38 +56,50 @@ drive referred to the die ground and the supply and load on the board.
 ## 4 Results
 
 The table below is copied from `spec/table.md` of the whole
-`signoff run signoff/ustra.toml` made on this tree on 2026-12-21, which ended
-in `SIGNOFF OPEN`. Every figure comes from the schematic: transistor netlists
-of the kit's devices with estimated wire loads, at the five corners of the
-locked limits. No block is drawn yet, so the three rows that name the
-extracted core are judged on the schematic, and the model rows are not
-measured. The rows cm_decay, aux_off_low, bias_settle and range_settle are the project's
-own, and the planted fault aux_bias_short was caught by aux_off_low in the
-same run. What is open is listed in `signoff/pending`.
+`signoff run signoff/ustra.toml` that `.ci/run` made on a fresh clone of
+this tree on 2026-12-22, which ended in `SIGNOFF OPEN`. In every bench row
+the driver, the main and auxiliary stages and the replica are simulated from
+their extracted layout (capacitance only), and the coils, the bias generator
+and the vdd decoupling from the schematic. signoff calls such a figure "met
+on the schematic" because part of the circuit stays schematic. The
+transformer-loss row simulates the coils alone. The model rows are not
+measured, and they are the only open items of the run. The rows cm_decay,
+aux_off_low, aux_idle_low, bias_settle, range_settle, the two g5v0d10v5 gate
+rows, the two mismatch rows and coil_loss are the project's own. In the same
+run the planted fault aux_bias_short was caught by aux_idle_low, and
+`signoff run signoff/core.toml` ended in `SIGNOFF PASS` (drc, lvs and pex of
+the four drawn leaves, their block rows, and the planted layout fault
+dc_block_quarter caught by lvs). What is open is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical | at least 6 | 11.221 | dBm | tt | 11.221 | 11.221 | met on the schematic |
-| Output power at -10 dBm available input, high range, from supply ramp, transistors | at least 6 | 9.1182 | dBm | ss_hot | 9.1182 | 14.031 | met on the schematic |
-| High-range transducer gain at 2.44 GHz, extracted core | at least 16 | 18.511 | dB | ss_hot high_range=1 | 18.511 | 23.987 | met on the schematic |
-| High-range output P1dB, extracted core | at least 13 | 14.968 | dBm | ss_cold high_range=1 | 14.968 | 17.669 | met on the schematic |
-| High-range PAE at P1dB, extracted core | at least 12 | 32.806 | % | ss_cold high_range=1 | 32.806 | 35.583 | met on the schematic |
-| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep | at most 1.8 | 1.6538 | V | ff_hot high_range=1 | 1.525 | 1.6538 | met on the schematic |
-| Low-range PAE at 6 dBm output, transistors | at least 8 | 10.221 | % | ss_hot high_range=0 | 10.221 | 12.302 | met on the schematic |
-| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep | at most 1.8 | 1.4645 | V | ss_hot high_range=0 | 1.3641 | 1.4645 | met on the schematic |
-| High-range quiescent supply current, typical, 10 mismatch samples, transistors | at most 45 | 14.882 | mA | tt high_range=1 sample 5 | 13.528 | 14.882 | met on the schematic |
-| Low-range quiescent supply current, typical, transistors | at most 10 | 3.7077 | mA | tt high_range=0 | 3.7077 | 3.7077 | met on the schematic (stretch) |
-| High-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 13586 |  | ff_cold high_range=1 | 13586 | 19548 | met on the schematic |
-| High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12943 |  | ss_hot high_range=1 | 0.11556 | 0.12943 | met on the schematic |
-| Low-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 13824 |  | ff_cold high_range=0 | 13824 | 50388 | met on the schematic |
-| Low-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12189 |  | ss_hot high_range=0 | 0.10813 | 0.12189 | met on the schematic |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical | at least 6 | 11.137 | dBm | tt | 11.137 | 11.137 | met on the schematic |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors | at least 6 | 9.0464 | dBm | ss_hot | 9.0464 | 14.156 | met on the schematic |
+| High-range transducer gain at 2.44 GHz, extracted core | at least 16 | 18.436 | dB | ss_hot high_range=1 | 18.436 | 24.124 | met on the schematic |
+| High-range output P1dB, extracted core | at least 13 | 15.334 | dBm | ss_cold high_range=1 | 15.334 | 17.658 | met on the schematic |
+| High-range PAE at P1dB, extracted core | at least 12 | 34.578 | % | ss_cold high_range=1 | 34.578 | 36.664 | met on the schematic |
+| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep | at most 1.8 | 1.5727 | V | ff_hot high_range=1 | 1.4909 | 1.5727 | met on the schematic |
+| Low-range PAE at 6 dBm output, transistors | at least 8 | 9.6989 | % | ff_hot high_range=0 | 9.6989 | 12.733 | met on the schematic |
+| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep | at most 1.8 | 1.4458 | V | ss_hot high_range=0 | 1.312 | 1.4458 | met on the schematic |
+| High-range quiescent supply current, typical, 10 mismatch samples, transistors | at most 45 | 15.361 | mA | tt high_range=1 sample 7 | 13.21 | 15.361 | met on the schematic |
+| Low-range quiescent supply current, typical, transistors | at most 10 | 3.7369 | mA | tt high_range=0 | 3.7369 | 3.7369 | met on the schematic (stretch) |
+| High-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 4560.7 |  | ff_cold high_range=1 | 4560.7 | 5954 | met on the schematic |
+| High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.13554 |  | ss_hot high_range=1 | 0.11741 | 0.13554 | met on the schematic |
+| Low-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 3303 |  | ff_cold high_range=0 | 3303 | 8010.4 | met on the schematic |
+| Low-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12799 |  | ss_hot high_range=0 | 0.10854 | 0.12799 | met on the schematic |
 | Model output power against the extracted core at the high-range P1dB drive, magnitude | at most 0.5 |  | dB |  |  |  | not measured |
 | High-range IMD3 at 6 dBm total output, tones 5 MHz apart, from the model | at most -25 |  | dBc |  |  |  | not measured |
 | High-range PAE 6 dB below P1dB, from the model | at least 10 |  | % |  |  |  | not measured (stretch) |
-| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 91.458 | dB | ff_cold high_range=1 | 91.458 | 117.49 | met on the schematic |
-| Auxiliary stage mean current over the whole low-range drive sweep, transistors | at most 0.1 | 0.079906 | mA | ff_hot high_range=0 | 6.8933e-07 | 0.079906 | met on the schematic |
-| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 6.472 | mV | ss_cold high_range=1 | 0.0002 | 6.472 | met on the schematic |
-| Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors | at most 10 | 0.278 | mV | ss_hot high_range=1 | 0.0017 | 0.278 | met on the schematic |
+| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 58.178 | dB | ss_hot high_range=0 | 58.178 | 97.233 | met on the schematic |
+| Auxiliary stage mean current over the whole low-range drive sweep, transistors | at least -0.01, at most 0.1 | 0.0012299 | mA | ss_cold high_range=0 | 0.0012299 | 0.017064 | met on the schematic |
+| Auxiliary stage idle current in the low range, where its gate bias is grounded, transistors | at most 10 | 0.017906 | uA | ff_hot high_range=0 | 0.0054265 | 0.017906 | met on the schematic |
+| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 0.3044 | mV | ss_cold high_range=0 | 0.0002 | 0.3044 | met on the schematic |
+| Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors | at most 10 | 0.214 | mV | ss_hot high_range=0 | 0.009 | 0.214 | met on the schematic |
+| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the high-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5 | 5.0372 | V | ff_cold high_range=1 | 3.0834 | 5.0372 | met on the schematic |
+| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the low-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5 | 4.4793 | V | ff_cold high_range=0 | 2.8097 | 4.4793 | met on the schematic |
+| Low-range PAE at 6 dBm output, typical, 8 mismatch samples, shows the tail mirror's mismatch does not starve the main stage, transistors | at least 8 | 11.087 | % | tt high_range=0 sample 3 | 11.087 | 11.352 | met on the schematic |
+| Auxiliary stage mean current over the low-range drive sweep, typical, 8 mismatch samples, shows the tail mirror's mismatch does not turn the auxiliary stage on, transistors | at least -0.01, at most 0.1 | 0.00098343 | mA | tt high_range=0 sample 4 | 0.00098343 | 0.0020864 | met on the schematic |
+| Combining transformer loss at 2.44 GHz into 50 ohm, coils alone | at most 1.2 | 0.87943 | dB | ff_cold | 0.87206 | 0.87943 | met on the schematic |
 
 ## 5 Use
 
