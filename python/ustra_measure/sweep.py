@@ -90,6 +90,34 @@ def column(columns, name):
 
 
 # ----------------------------------------------------------------------------
+# Drive schedule
+# ----------------------------------------------------------------------------
+
+def drive_count(time, step_time, slack, kind):
+    if time[0] != 0:
+        raise ValueError(f"time starts at {time[0]:.9g} s, the first drive {kind} starts at 0")
+    count = round(time[-1] / step_time)
+    if count < 1:
+        raise ValueError(f"run of {time[-1]:.9g} s is shorter than one drive {kind} of {step_time:.9g} s")
+    if abs(time[-1] / step_time - count) > STEP_COUNT_TOLERANCE:
+        raise ValueError(f"run of {time[-1]:.9g} s holds {time[-1] / step_time:.6g} drive {kind}s "
+                         f"of {step_time:.9g} s, not a whole number")
+    if time[-1] < count * step_time - slack:
+        raise ValueError(f"data ends at {time[-1]:.9g} s, before {kind} {count} ends at "
+                         f"{count * step_time:.9g} s (truncated last {kind})")
+    return count
+
+
+def drive_level(time, pav, start, stop, name):
+    first = np.searchsorted(time, start, "left")
+    last = np.searchsorted(time, stop, "right")
+    spread = np.ptp(pav[first:last])
+    if spread > PIN_FLATNESS_DB:
+        raise ValueError(f"v(pav) varies by {spread:.3g} dB over the window of {name}")
+    return float(np.mean(pav[first:last]))
+
+
+# ----------------------------------------------------------------------------
 # Step measurement
 # ----------------------------------------------------------------------------
 
@@ -103,19 +131,8 @@ def measure_steps(columns, freq, cycles, measured, rl, vdd, vccd, blocks):
     supply_vccd = column(columns, VCCD)
     block_columns = {name: column(columns, source) for name, source in blocks.items()}
 
-    # Drive steps
     step_time = cycles / freq
-    if time[0] != 0:
-        raise ValueError(f"time starts at {time[0]:.9g} s, the first drive step starts at 0")
-    count = round(time[-1] / step_time)
-    if count < 1:
-        raise ValueError(f"run of {time[-1]:.9g} s is shorter than one drive step of {step_time:.9g} s")
-    if abs(time[-1] / step_time - count) > STEP_COUNT_TOLERANCE:
-        raise ValueError(f"run of {time[-1]:.9g} s holds {time[-1] / step_time:.6g} drive steps "
-                         f"of {step_time:.9g} s, not a whole number")
-    if time[-1] < count * step_time - PERIOD_TOLERANCE / freq:
-        raise ValueError(f"data ends at {time[-1]:.9g} s, before step {count} ends at "
-                         f"{count * step_time:.9g} s (truncated last step)")
+    count = drive_count(time, step_time, PERIOD_TOLERANCE / freq, "step")
 
     steps = []
     for index in range(count):
@@ -124,13 +141,7 @@ def measure_steps(columns, freq, cycles, measured, rl, vdd, vccd, blocks):
 
         amplitude = abs(phasor(time, output, freq, start, stop))
         pout_dbm = dbm_from_amplitude(amplitude, rl)
-
-        first = np.searchsorted(time, start, "left")
-        last = np.searchsorted(time, stop, "right")
-        spread = np.ptp(pav[first:last])
-        if spread > PIN_FLATNESS_DB:
-            raise ValueError(f"v(pav) varies by {spread:.3g} dB over the window of step {index}")
-        pin_dbm = float(np.mean(pav[first:last]))
+        pin_dbm = drive_level(time, pav, start, stop, f"step {index}")
 
         # A supply that delivers power carries negative current in ngspice.
         vdd_amps = -average(time, supply_vdd, start, stop)

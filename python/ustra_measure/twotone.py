@@ -12,7 +12,7 @@ import numpy as np
 
 from .compression import value_at_output
 from .power import dbm_from_watts
-from .sweep import PIN_FLATNESS_DB, STEP_COUNT_TOLERANCE, column, number, read_wrdata
+from .sweep import column, drive_count, drive_level, number, read_wrdata
 from .tone import (PERIOD_TOLERANCE, check_density, checked_samples, dft_bin, interval,
                    positive, whole_periods, window)
 
@@ -93,35 +93,20 @@ def measure_levels(columns, f1, f2, level_time, window_time, rl):
     output = column(columns, OUTPUT)
     pav = column(columns, PAV)
 
-    if time[0] != 0:
-        raise ValueError(f"time starts at {time[0]:.9g} s, the first drive level starts at 0")
-    count = round(time[-1] / level_time)
-    if count < 1:
-        raise ValueError(f"run of {time[-1]:.9g} s is shorter than one drive level of {level_time:.9g} s")
-    if abs(time[-1] / level_time - count) > STEP_COUNT_TOLERANCE:
-        raise ValueError(f"run of {time[-1]:.9g} s holds {time[-1] / level_time:.6g} drive levels "
-                         f"of {level_time:.9g} s, not a whole number")
     upper_product = 2 * max(f1, f2) - min(f1, f2)
-    if time[-1] < count * level_time - PERIOD_TOLERANCE / upper_product:
-        raise ValueError(f"data ends at {time[-1]:.9g} s, before level {count} ends at "
-                         f"{count * level_time:.9g} s (truncated last level)")
+    count = drive_count(time, level_time, PERIOD_TOLERANCE / upper_product, "level")
 
     levels = []
     for index in range(count):
         stop = (index + 1) * level_time
         start = stop - window_time
 
-        first = np.searchsorted(time, start, "left")
-        last = np.searchsorted(time, stop, "right")
-        spread = np.ptp(pav[first:last])
-        if spread > PIN_FLATNESS_DB:
-            raise ValueError(f"v(pav) varies by {spread:.3g} dB over the window of level {index}")
+        pav_dbm = drive_level(time, pav, start, stop, f"level {index}")
 
         result = spectrum(time, output, f1, f2, start, stop)
         lower, upper = relative_products(result)
         pout_w = sum(tone ** 2 for tone in result.tones) / (2.0 * rl)
-        levels.append(Level(float(np.mean(pav[first:last])), dbm_from_watts(pout_w),
-                            lower, upper, max(lower, upper)))
+        levels.append(Level(pav_dbm, dbm_from_watts(pout_w), lower, upper, max(lower, upper)))
     return levels
 
 
