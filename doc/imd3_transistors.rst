@@ -444,3 +444,9 @@ note on the cancellation bias), so the first cut's tap of 0.74 and its
 8 mA main feed were kept. The transistor IMD3 at 6 dBm therefore keeps the
 margin of the first cut, and the aim of -28 dBc stays open in the pending
 list.
+
+With the kept bias the bench ran once more on the extracted core at ss_cold,
+the worst corner of the first cut, on 2026-12-22 (four levels from 2 dB
+below, as ``make imd3`` runs it). It read -25.9 dBc at 6 dBm total output,
+0.9 dB inside the -25 dBc of imd3_high. The other corners were not run with
+the kept bias.
