@@ -94,7 +94,7 @@ check: test layout
 # ranges. The figures are printed a line per run and gate nothing.
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_hot_rc_low,ff_cold_rc_high
 
-crossings: venv
+crossings: venv layout
 	@mkdir -p build/crossings; \
 	for bench in quiescent sweep stability cm_kick function; do \
 	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --at high_range=0,1 \
