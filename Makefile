@@ -50,7 +50,7 @@ venv: $(VENV)/.ready
 $(VENV)/.ready:
 	@test -n "$(HOST_PYTHON)" || { echo "python3 is not on PATH" >&2; exit 1; }
 	$(HOST_PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -135,11 +135,50 @@ core: venv
 	$(MAKE) typical RANGE=high
 
 # ----------------------------------------------------------------------------
-# Parts not built yet
+# Model
 # ----------------------------------------------------------------------------
+# The model bench of signoff/ustra.toml at the five corners in both ranges, on
+# the extracted core. Each run's table goes to model/tables, and each run
+# prints its figures. A run takes about 5 minutes.
 
-model twotone datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+MODEL_CORNERS := tt,$(CORNERS)
+POUT          ?= 6
+CORNER        ?= tt
+
+model: venv layout
+	@mkdir -p build model/tables
+	@$(SIGNOFF) sim signoff/ustra.toml model --corner $(MODEL_CORNERS) --at high_range=0,1 \
+	  --samples 0 -j $(CORES) --out build/model > build/model.log; \
+	count=0; for run in build/model/spec/model/*_high_range_*; do \
+	  cp $$run/*.tbl model/tables/ && count=$$((count + 1)); \
+	done; \
+	grep '^model [a-z_]* high_range=' build/model.log; \
+	test $$count -eq 10 || { cat build/model.log; echo "make model: $$count of 10 tables written" >&2; exit 1; }
+
+twotone: venv
+	PYTHONPATH=python $(PYTHON) -m ustra_model.twotone --table model/tables/$(RANGE)_$(CORNER).tbl --pout $(POUT)
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# doc/datasheet.md and its plots in doc/datasheet, from the last whole run of
+# signoff/ustra.toml and the tables of make model. Every figure names the run
+# by the commit checked out now, so run this on the commit that was signed off.
+
+DATASHEET_RUN := build/signoff/ustra
+MODEL_TABLES  := model/tables
+IMD3_CSV      := doc/imd3_transistors.csv
+
+datasheet: venv
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	OPENBLAS_NUM_THREADS=1 PYTHONPATH=python $(PYTHON) -m ustra_datasheet \
+	  --signoff $(DATASHEET_RUN) --tables $(MODEL_TABLES) --imd3 $(IMD3_CSV) \
+	  --out doc/datasheet.md --work build/datasheet \
+	  --run "signoff run signoff/ustra.toml, commit $$commit"
+
+# ----------------------------------------------------------------------------
+# Clean
+# ----------------------------------------------------------------------------
 
 clean:
 	rm -rf build spec

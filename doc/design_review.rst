@@ -191,9 +191,12 @@ unless it says otherwise.
        better on the extracted core, but cut the output P1dB at ff_cold to
        11.2 dBm, because the gain there droops 1.3 dB before the auxiliary
        stage turns on. The first cut's bias was kept. Design-failure note on
-       the cancellation bias.
+       the cancellation bias. With that bias the model, fitted to the
+       extracted core, gives -25.98 dBc at ss_cold, so imd3_high is met with
+       under 1 dB of margin.
      - ``make imd3`` (transistor two-tone bench, recorded in the record of
-       the transistor two-tone runs); pending row imd3_cancellation.
+       the transistor two-tone runs); imd3_high from the model in CI;
+       pending row imd3_cancellation.
 
 2 Changes since the plan
 ------------------------
@@ -246,3 +249,23 @@ They have not had a review of their own.
        stress margin at ff_hot. The trim was kept with the first cut's bias.
    * - Interstage coil 3.7 nH instead of 4.12 nH
      - Re-centred on the extracted capacitance of the drawn core.
+
+The model, its bench and the planted faults differ from the plan in the ways
+listed below. They have not had a review of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Reason
+   * - Model sweep of 15 steps of 2 dB from -22 dBm, 10 cycles a step, and
+       a CW check of 30 cycles
+     - R8: about 3.5 minutes a corner on the extracted core instead of 5,
+       with IMD3 within 0.02 dB and model error within 0.01 dB of the
+       12-cycle sweep from -26 dBm at tt and ss_cold.
+   * - Planted fault main_bias_on_aux added beside bias_taps_swapped
+     - The main and auxiliary stages are the same circuit, so exchanging
+       their gate biases only exchanges their names and moves no figure.
+       bias_taps_swapped stays in as a listed miss, and main_bias_on_aux
+       (both stages class C) is the circuit fault that moves the model.

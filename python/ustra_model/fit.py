@@ -1,0 +1,171 @@
+# ============================================================================
+# fit.py  Model fit against the transistors at one corner
+# ============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from ustra_measure.amam import measure_points
+from ustra_measure.compression import analyse
+from ustra_measure.sweep import number, read_wrdata
+
+from . import table as tables
+from .icarus import ROOT, Model
+
+FREQ          = 2.44e9
+SWEEP_FIRST   = -22.0   # dBm available
+SWEEP_STEP    = 2.0     # dB
+SWEEP_STEPS   = 15
+SWEEP_CYCLES  = 10
+SWEEP_MEASURE = 5
+CW_CYCLES     = 30
+CW_MEASURE    = 10
+R_LOAD        = 50.0
+IMD3_DBM      = 6.0
+BACKOFF_DB    = 6.0
+ORIGIN        = "python3 -m ustra_model.fit from benches/model_sweep.sp (make model copies it to model/tables)"
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+# A bench deck is copied into the run folder behind the corner's header and
+# cells, with its own includes made absolute, since ngspice runs there.
+
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+
+def compose(deck, header, netlist, parameters, target):
+    lines = Path(deck).read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{deck} is empty")
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(2)).is_absolute():
+            line = match.group(1) + str(ROOT / match.group(2))
+        body.append(line)
+    settings = " ".join(f"{name}={value}" for name, value in parameters.items())
+    text = [lines[0], f".include {header}", f".include {netlist}", f".param {settings}", *body, ".end"]
+    Path(target).write_text("\n".join(text) + "\n")
+
+
+def simulate(deck, header, netlist, parameters, work, data):
+    name = Path(deck).stem
+    composed = Path(work) / f"{name}.sp"
+    compose(ROOT / deck, header, netlist, parameters, composed)
+    (Path(work) / data).unlink(missing_ok=True)
+    with open(Path(work) / f"{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", composed.name], cwd=work, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise RuntimeError(f"ngspice failed on {composed} with status {status}, see {name}.log")
+    return read_wrdata(Path(work) / data)
+
+
+# ----------------------------------------------------------------------------
+# Fit and check
+# ----------------------------------------------------------------------------
+
+def fit(arguments):
+    work = Path(arguments.work)
+    range_name = "high" if arguments.high_range else "low"
+    parameters = {"high_range": arguments.high_range}
+    lines = []
+
+    # tables from the sweep
+    schedule = {"pav_first": SWEEP_FIRST, "pav_step": SWEEP_STEP, "nsteps": SWEEP_STEPS,
+                "ncycles": SWEEP_CYCLES}
+    columns = simulate("benches/model_sweep.sp", arguments.header, arguments.netlist,
+                       {**parameters, **schedule}, work, "model_sweep.dat")
+    points = measure_points(columns, FREQ, SWEEP_CYCLES, SWEEP_MEASURE, R_LOAD)
+    table_path = work / f"{range_name}_{arguments.corner}.tbl"
+    tables.write(table_path, tables.Table(range_name, arguments.corner, arguments.vdd, arguments.vccd, points),
+                 ORIGIN)
+    for point in points:
+        lines.append(f"point: {point.pin_dbm:8.3f} {point.gain_db:8.3f} {point.phase_deg:8.3f} "
+                     f"{point.idd_ma:8.3f} {point.iccd_ma:8.4f}")
+    compression = analyse([point.pin_dbm for point in points],
+                          [point.pin_dbm + point.gain_db for point in points])
+    model = Model(table_path, work / "icarus")
+
+    # two tones at 6 dBm total output
+    try:
+        tones = model.drive_for(IMD3_DBM, model.two_tone)
+        lines.append(f"imd3_dbc = {number(tones.imd3_dbc)}")
+        lines.append(f"imd3_pav_dbm = {number(tones.pav_dbm)}")
+    except ValueError as error:
+        lines.append(f"note: imd3_dbc has no value, {error}")
+
+    if compression.ip1db_dbm is None:
+        lines.append(f"note: error_db and pae_backoff_pct have no value, the sweep never compressed "
+                     f"by 1 dB (largest drop {number(compression.largest_drop_db)} dB)")
+        return lines
+
+    # one CW transistor run at the P1dB drive, against the model
+    cw_columns = simulate("benches/model_cw.sp", arguments.header, arguments.netlist,
+                          {**parameters, "pav_dbm": f"{compression.ip1db_dbm:.6f}", "ncycles": CW_CYCLES},
+                          work, "model_cw.dat")
+    transistor = measure_points(cw_columns, FREQ, CW_CYCLES, CW_MEASURE, R_LOAD)[0]
+    pout_transistor = transistor.pin_dbm + transistor.gain_db
+    pout_model = model.cw(compression.ip1db_dbm).pout_dbm
+    lines += [f"ip1db_dbm = {number(compression.ip1db_dbm)}",
+              f"op1db_dbm = {number(compression.op1db_dbm)}",
+              f"pout_cw_dbm = {number(pout_transistor)}",
+              f"pout_model_dbm = {number(pout_model)}",
+              f"error_db = {number(abs(pout_model - pout_transistor))}"]
+
+    # PAE 6 dB below the sweep's output P1dB
+    try:
+        backoff = model.drive_for(compression.op1db_dbm - BACKOFF_DB, model.cw)
+        lines.append(f"pae_backoff_pct = {number(model.pae_pct(backoff))}")
+    except ValueError as error:
+        lines.append(f"note: pae_backoff_pct has no value, {error}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"ustra_model.fit: error: {name} is not set; run this as a signoff command bench")
+    return value
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m ustra_model.fit",
+                                     description="Fit the model tables at one corner and check the model.")
+    parser.add_argument("--high-range", type=float, default=1.0, help="1 high range, 0 low")
+    arguments = parser.parse_args(argv)
+    if arguments.high_range not in (0.0, 1.0):
+        parser.error(f"--high-range must be 0 or 1, got {arguments.high_range!r}")
+    arguments.high_range = int(arguments.high_range)
+    arguments.work = environment("SIGNOFF_DIR")
+    arguments.header = environment("SIGNOFF_HEADER")
+    arguments.netlist = environment("SIGNOFF_NETLIST")
+    arguments.corner = environment("SIGNOFF_CORNER")
+    arguments.vdd = float(environment("SIGNOFF_VDD"))
+    arguments.vccd = float(environment("SIGNOFF_VCCD"))
+    return arguments
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        lines = fit(arguments)
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"ustra_model.fit: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
