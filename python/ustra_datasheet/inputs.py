@@ -11,6 +11,7 @@ from dataclasses import astuple, dataclass
 from pathlib import Path
 
 from ustra_measure.amam import Point
+from ustra_model.table import number
 
 VALUE_HEADER  = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -140,16 +141,6 @@ def read_text(path):
     if not text.strip():
         raise ValueError(f"{path} is empty")
     return text
-
-
-def number(text, path, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{path} line {line_number}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{path} line {line_number}: {text!r} is not finite")
-    return value
 
 
 def spice_number(text, path):

@@ -2,19 +2,11 @@
 # envelope.py  Tones and intermodulation of a complex envelope
 # ============================================================================
 
-import math
-from dataclasses import dataclass
-
 import numpy as np
 
 from .tone import (PERIOD_TOLERANCE, check_density, checked_samples, interval, scalar,
                    whole_periods, window)
-
-
-@dataclass(frozen=True)
-class Spectrum:
-    tones:    tuple   # amplitudes at the lower and the upper tone
-    products: tuple   # amplitudes at 2 low - high and 2 high - low
+from .twotone import Spectrum, relative_products
 
 
 # ----------------------------------------------------------------------------
@@ -60,16 +52,6 @@ def spectrum(time, in_phase, quadrature, offset1, offset2, start, stop):
 # ----------------------------------------------------------------------------
 # IMD3
 # ----------------------------------------------------------------------------
-
-def relative_products(result):
-    tone = max(result.tones)
-    if tone == 0:
-        raise ValueError("both tones have zero amplitude")
-    if max(result.products) == 0:
-        raise ValueError("both third-order products have zero amplitude")
-    return tuple(20.0 * math.log10(product / tone) if product > 0 else -math.inf
-                 for product in result.products)
-
 
 def imd3(time, in_phase, quadrature, offset1, offset2, start, stop):
     return max(relative_products(spectrum(time, in_phase, quadrature, offset1, offset2, start, stop)))
