@@ -103,9 +103,9 @@ dc_block_quarter caught by lvs). What is open is listed in `signoff/pending`.
 
 ## 5 Use
 
-The project needs ngspice, Magic, Python 3 (the Makefile makes its own
-virtual environment in build/venv with numpy and pytest) and the machine's
-sign-off command `signoff`, which judges every row of the specification over
+The project needs ngspice, Magic, Icarus Verilog, Verilator (lint only),
+Python 3 (the Makefile makes its own virtual environment in build/venv with
+numpy, pytest and matplotlib) and the machine's sign-off command `signoff`, which judges every row of the specification over
 the corners and checks the drawn core. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `make check` prints.
@@ -129,9 +129,15 @@ The other targets are listed below.
 | `make core` | Draws the core, runs drc, lvs, pex and the block rows of `signoff/core.toml`, then a short sweep at tt on the extraction |
 | `make crossings` | Each bench once at the crossing corners of `sweeps/crossings.toml`, outside sign-off |
 | `make imd3` | Transistor two-tone IMD3 against output power at the five corners, outside sign-off |
+| `make model` | Fits the model at the five corners in both ranges on the extracted core, writes model/tables and prints each run's figures |
+| `make twotone POUT=6` | Drives the model with two tones 5 MHz apart at POUT dBm total output and prints IMD3 (high range and tt unless `RANGE=` and `CORNER=` say otherwise) |
+| `make datasheet` | Builds doc/datasheet.md and its plots from the last whole run of `signoff run signoff/ustra.toml` and model/tables |
 
-The targets `make model`, `make twotone` and `make datasheet` are not built
-yet and fail with a message.
+The model (`model/ustra_model.sv`) is a real-number SystemVerilog block with
+the complex envelopes of the source and of the load voltage as its ports and
+one table per range and corner. An SoC team instantiates it with its
+`TABLE` parameter set to one of the files in model/tables. Its equations,
+fit and results are in the record of the complex-envelope model.
 
 ## 6 Layout of the repository
 
@@ -140,7 +146,10 @@ yet and fail with a message.
 | spice/ | One subcircuit a block |
 | layout/ | Magic script of the drawn core and the script of its picture |
 | benches/ | ngspice decks named after the benches of the configurations |
-| python/ustra_measure/ | Tone, P1dB, PAE and IMD3 measurements in numpy |
+| python/ustra_measure/ | Tone, P1dB, PAE, AM-AM and IMD3 measurements in numpy |
+| python/ustra_model/ | The model's fit, its Icarus runs and the two-tone command |
+| python/ustra_datasheet/ | The datasheet generator |
+| model/ | The SystemVerilog model, its testbench and the generated tables |
 | tests/ | pytest tests of the measurements, and the planted faults in tests/cases/faults |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | sweeps/ | Configurations of the runs outside sign-off |
