@@ -9,7 +9,7 @@
 .include benches/bench_balun.spice
 
 .param high_range=1 vccd=1.8
-.param f0=2.44e9 ncycles=20 tstep={ncycles/f0} nsteps=19
+.param f0=2.44e9 ncycles=12 tstep={ncycles/f0} nsteps=19
 
 * ---------------------------------------------------------------------------
 * Supplies and ground returns

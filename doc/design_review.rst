@@ -90,7 +90,11 @@ unless it says otherwise.
      - Sweep of 19 steps of 20 cycles. On the first extraction (765 devices
        in the four leaves) it takes 331 s at tt against 17 s on the
        schematic, so the auxiliary-bias fault was aimed at the quiescent
-       bench (13 s) instead of the sweep.
+       bench (13 s) instead of the sweep. With the model bench and its two
+       faults the whole CI took 37.7 minutes, so the sweep was cut to 12
+       cycles a step with the last 6 measured (op1db and PAE within 0.15 of
+       the 20-cycle sweep at tt, ss_cold and ff_hot) and the model sweep to
+       8 cycles a step.
      - CI wall time and each bench's time on the extraction in each closing
        note.
    * - N1
@@ -192,7 +196,7 @@ unless it says otherwise.
        11.2 dBm, because the gain there droops 1.3 dB before the auxiliary
        stage turns on. The first cut's bias was kept. Design-failure note on
        the cancellation bias. With that bias the model, fitted to the
-       extracted core, gives -25.98 dBc at ss_cold, so imd3_high is met with
+       extracted core, gives -25.94 dBc at ss_cold, so imd3_high is met with
        under 1 dB of margin.
      - ``make imd3`` (transistor two-tone bench, recorded in the record of
        the transistor two-tone runs); imd3_high from the model in CI;
@@ -259,11 +263,12 @@ listed below. They have not had a review of their own.
 
    * - Change
      - Reason
-   * - Model sweep of 15 steps of 2 dB from -22 dBm, 10 cycles a step, and
-       a CW check of 30 cycles
-     - R8: about 3.5 minutes a corner on the extracted core instead of 5,
-       with IMD3 within 0.02 dB and model error within 0.01 dB of the
-       12-cycle sweep from -26 dBm at tt and ss_cold.
+   * - Model sweep of 14 steps of 2 dB from -20 dBm, 8 cycles a step, and
+       a CW check of 24 cycles
+     - R8: about 2.5 minutes a corner on the extracted core instead of 5.
+       Against a sweep of 10 cycles from -22 dBm, IMD3 moved by 0.05 dB or
+       less at tt and ss_cold and by 0.5 dB at ff_cold, and the model error
+       by about 0.01 dB.
    * - Planted fault main_bias_on_aux added beside bias_taps_swapped
      - The main and auxiliary stages are the same circuit, so exchanging
        their gate biases only exchanges their names and moves no figure.

@@ -450,3 +450,86 @@ the worst corner of the first cut, on 2026-12-22 (four levels from 2 dB
 below, as ``make imd3`` runs it). It read -25.9 dBc at 6 dBm total output,
 0.9 dB inside the -25 dBc of imd3_high. The other corners were not run with
 the kept bias.
+
+7 The kept bias on the extracted core, against the model
+--------------------------------------------------------
+
+With the kept bias the bench ran at tt, ss_hot and ff_hot on the extracted
+core on 2026-12-22 by ``make imd3``'s command at those corners (four levels
+from 2 dB below). At ff_cold the four levels stopped at 5.87 dBm, so that
+corner ran again with the levels 1 dB higher (``--at below=1``). The table
+gives each corner's IMD3 at 6 dBm total output beside the model's, from the
+``make model`` run of the same day on the same extracted core (record of the
+complex-envelope model, section 4). ss_cold is the run of section 6. The
+same figures are typed into doc/imd3_transistors.csv, which the datasheet
+reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 20
+
+   * - Corner
+     - Transistors (dBc)
+     - Model (dBc)
+     - Model less transistors (dB)
+   * - tt
+     - -28.68
+     - -28.70
+     - -0.02
+   * - ss_hot
+     - -28.22
+     - -28.12
+     - 0.10
+   * - ss_cold
+     - -25.9
+     - -25.94
+     - -0.04
+   * - ff_cold
+     - -28.78
+     - -29.62
+     - -0.84
+   * - ff_hot
+     - -34.94
+     - -34.82
+     - 0.12
+
+The model agrees with the transistors within 0.12 dB at four corners and
+within 0.84 dB at ff_cold, inside the 3 dB that would call for memory terms
+or denser tables. An earlier model sweep of 10 cycles a step from -22 dBm
+gave -29.12 dBc at ff_cold, 0.34 dB from the transistors, so the shorter
+steps of the present sweep account for part of that difference. The model's
+products are equal on both sides by construction, while the transistors'
+differ by up to 0.7 dB (ff_hot at 3.3 dBm, lower -38.83 dBc against upper
+-38.15 dBc), which is the trace of the bias networks' memory at a 5 MHz
+spacing. The levels of the new runs are listed below as total output and
+IMD3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 18
+
+   * - Corner
+     - Level 1 (dBm / dBc)
+     - Level 2
+     - Level 3
+     - Level 4
+   * - tt
+     - 3.60 / -30.68
+     - 4.67 / -29.68
+     - 5.74 / -28.87
+     - 6.84 / -28.04
+   * - ss_hot
+     - 3.60 / -30.48
+     - 4.73 / -29.36
+     - 5.87 / -28.31
+     - 7.01 / -27.48
+   * - ff_cold
+     - 3.90 / -31.14
+     - 4.88 / -29.97
+     - 5.87 / -28.89
+     - 6.87 / -28.01
+   * - ff_hot
+     - 3.33 / -38.15
+     - 4.37 / -36.82
+     - 5.41 / -35.51
+     - 6.44 / -34.52

@@ -142,13 +142,17 @@ def characteristics_section(lines, run, verdict):
             values = ["", "", ""]
         else:
             values = [number(line.summary.least), span_text(line.summary.typical), number(line.summary.greatest)]
+        # signoff says "on the schematic" whenever the coils are in the bench
+        result = line.status.replace(" on the schematic", "")
         rows.append([line.label, line.limit, *values, line.unit, ", ".join(line.views) or "not measured",
-                     "yes" if line.stretch else "", line.status])
+                     "yes" if line.stretch else "", result])
     return ["## 4 Electrical characteristics", "",
             f"The table below lists every specification row with the values of {run}, whose verdict was "
             f"{verdict}. Min and Max are taken over every corner, range and mismatch sample of a row. Typ is the "
             "value at tt, or the span of the tt values where tt gives several. Stretch rows are reported but do "
-            "not decide the verdict.", "",
+            "not decide the verdict. In a figure of the extracted core the driver, main and auxiliary stages and "
+            "the replica are extracted from the drawn layout (capacitance only), while the coils, the bias "
+            "generator and the vdd decoupling stay schematic.", "",
             *table(["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "View", "Stretch", "Result"], rows), ""]
 
 

@@ -17,13 +17,13 @@ from . import table as tables
 from .icarus import ROOT, Model
 
 FREQ          = 2.44e9
-SWEEP_FIRST   = -22.0   # dBm available
+SWEEP_FIRST   = -20.0   # dBm available
 SWEEP_STEP    = 2.0     # dB
-SWEEP_STEPS   = 15
-SWEEP_CYCLES  = 10
-SWEEP_MEASURE = 5
-CW_CYCLES     = 30
-CW_MEASURE    = 10
+SWEEP_STEPS   = 14
+SWEEP_CYCLES  = 8
+SWEEP_MEASURE = 4
+CW_CYCLES     = 24
+CW_MEASURE    = 8
 R_LOAD        = 50.0
 IMD3_DBM      = 6.0
 BACKOFF_DB    = 6.0
