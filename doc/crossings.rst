@@ -51,8 +51,10 @@ The figures below come from ``make crossings`` run on 2026-12-22 on a copy
 of the tree at the commit that set the auxiliary cascode trim, with the
 driver, main and auxiliary stages and the replica simulated from their
 extracted layout and the coils, bias generator and vdd decoupling from the
-schematic, with no mismatch. The high-range drive sweep gives the first
-table.
+schematic, with no mismatch. The drive sweep then ran 20 cycles a step
+with the last 10 measured, before it was cut to 12 and 6, and the crossings
+were not run again with the shorter steps. The high-range drive sweep gives
+the first table.
 
 .. list-table::
    :header-rows: 1

@@ -94,7 +94,7 @@ unless it says otherwise.
        faults the whole CI took 37.7 minutes, so the sweep was cut to 12
        cycles a step with the last 6 measured (op1db and PAE within 0.15 of
        the 20-cycle sweep at tt, ss_cold and ff_hot) and the model sweep to
-       8 cycles a step.
+       8 cycles a step. The whole CI then took 24.2 minutes on 8 cores.
      - CI wall time and each bench's time on the extraction in each closing
        note.
    * - N1

@@ -176,7 +176,7 @@ def imd3_section(rows, run):
     table_rows = []
     for row in rows:
         model = "not measured" if row.model_dbc is None else number(row.model_dbc)
-        difference = "" if row.model_dbc is None else number(row.model_dbc - row.transistor.imd3_dbc)
+        difference = "" if row.model_dbc is None else f"{row.model_dbc - row.transistor.imd3_dbc:+.2f}"
         table_rows.append([row.corner, model, number(row.transistor.imd3_dbc), difference,
                            row.transistor.view, row.transistor.run])
     return ["## 6 IMD3", "",
