@@ -59,14 +59,14 @@ $(VENV)/.ready:
 
 typical: venv
 	@mkdir -p build
-	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner tt --at high_range=$(HIGH_RANGE) \
+	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner tt --at high_range=$(HIGH_RANGE) --samples 0 \
 	  --out build/typical > build/typical.log; \
 	grep -h '^step:' build/typical/spec/sweep/tt_*/post.log | sed 's/^step: //'; \
 	$(REPORT) build/typical.log || { cat build/typical.log; exit 1; }
 
 corners: venv
 	@mkdir -p build
-	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner $(CORNERS) --at high_range=$(HIGH_RANGE) \
+	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner $(CORNERS) --at high_range=$(HIGH_RANGE) --samples 0 \
 	  -j $(CORES) --out build/corners > build/corners.log; \
 	$(REPORT) build/corners.log || { cat build/corners.log; exit 1; }
 

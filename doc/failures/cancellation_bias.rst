@@ -58,3 +58,9 @@ trim. The transistor IMD3 margin stays open in the pending list. A fix must
 flatten the gain before the auxiliary turn-on at ff_cold, for example a
 driver with more linear range at fast and cold corners, before the tap can
 be lowered.
+
+The model fitted to the extracted core reads the same IMD3 as the
+transistor two-tone bench within 0.12 dB at tt, ss_hot, ss_cold and ff_hot
+(record of the transistor two-tone runs, section 7), so the model bench,
+about 2.5 minutes a corner, can screen a new bias before the two-tone bench,
+about 45 minutes a corner, confirms it.
