@@ -137,12 +137,18 @@ XRcascode_aux_bypass cascode_aux_bypass vss vss sky130_fd_pr__res_high_po w=1.41
 * ----------------------------------------------------------------------------
 * small against the ladder
 XMaux_connect vg_main high_range aux_top vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vg_aux at 0.74 of vg_main, about 29 uA for settling. A lower tap improves
-* IMD3 at 6 dBm but lets the gain droop more than 1 dB before the aux stage
-* turns on at ff_cold, which moves P1dB down to about 11 dBm.
-XRaux_upper aux_top vg_aux vss sky130_fd_pr__res_high_po w=1.41 l=30.9
-XRaux_lower vg_aux  vss    vss sky130_fd_pr__res_high_po w=1.41 l=100.7
-* small, no current when on
+* vg_aux about 0.55 V at tt, about 27 uA for settling. The ladder ends on
+* ladder_foot, held near 0.26 V by its own current copy, not on vss, so vg_aux
+* moves by only 0.55 of vg_main across process. The aux stage then turns on
+* later at ss_cold, for IMD3 at 6 dBm, and early enough at ff_cold to hold the
+* gain up to P1dB. A plain tap low enough for ss_cold cut P1dB to 11 dBm at
+* ff_cold.
+XRaux_upper aux_top vg_aux      vss sky130_fd_pr__res_high_po w=1.41 l=41.7
+XRaux_lower vg_aux  ladder_foot vss sky130_fd_pr__res_high_po w=1.41 l=50.5
+* about 20 uA, a copy of XMfoot_main
+XMladder_foot ladder_foot mirror_cascode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=41.45 ps=49.74
+XRladder_foot ladder_foot vss            vss sky130_fd_pr__res_high_po w=2.85 l=48
+* small, and in the low range it sinks the ladder foot current
 XMaux_ground vg_aux low_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------

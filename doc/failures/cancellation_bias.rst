@@ -53,14 +53,45 @@ extracted core.
      - 17.2 dBm
 
 The fifth attempt meets the row but sits 0.15 dB from the cliff, so the
-first cut's bias was kept (the sixth), with the shorter auxiliary cascode
-trim. The transistor IMD3 margin stays open in the pending list. A fix must
-flatten the gain before the auxiliary turn-on at ff_cold, for example a
-driver with more linear range at fast and cold corners, before the tap can
-be lowered.
+first cut's bias was kept for a time (the sixth), with the shorter auxiliary
+cascode trim, and the transistor IMD3 margin stayed open.
 
-The model fitted to the extracted core reads the same IMD3 as the
-transistor two-tone bench within 0.12 dB at tt, ss_hot, ss_cold and ff_hot
-(record of the transistor two-tone runs, section 7), so the model bench,
-about 2.5 minutes a corner, can screen a new bias before the two-tone bench,
-about 45 minutes a corner, confirms it.
+The cause lies in how vg_aux follows vg_main. With the ladder to vss, vg_aux
+is a fixed fraction of vg_main, so it falls with vg_main at fast corners and
+the auxiliary stage turns on late there, while at slow corners it rises
+with vg_main and turns on early. A tap that suits ss_cold is therefore too
+low for ff_cold. The fix ends the ladder on its own foot node, held near
+0.26 V by a copy of the cascode reference current into a resistor, so that
+vg_aux moves by only 0.55 of vg_main. The attempts below were screened with
+the model bench (IMD3 at 6 dBm, about 2.5 minutes a corner) and the drive
+sweep at ff_cold, both on the extracted core. The model reads the same IMD3
+as the transistor two-tone bench within 0.12 dB at four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ladder
+     - Worst model IMD3 at 6 dBm
+     - Output P1dB at ff_cold
+   * - 7
+     - to the driver replica's tail node, tap 0.63
+     - -27.0 dBc at ss_cold
+     - 17.2 dBm
+   * - 8
+     - the same, tap 0.58
+     - -28.5 dBc at ss_cold
+     - 16.8 dBm
+   * - 9
+     - the same, tap 0.55
+     - -28.7 dBc at tt
+     - 16.5 dBm
+   * - 10
+     - to its own foot node, tap 0.55
+     - -28.9 dBc at tt
+     - 15.8 dBm
+
+Attempts 7 to 9 also raised the driver replica's tail node from 0.22 V to
+0.26 V, because the ladder current flowed into it, which moves the driver
+bias. The tenth keeps that node where it was and is the bias now used
+(XRaux_upper, XRaux_lower, XMladder_foot and XRladder_foot in ustra_bias).
