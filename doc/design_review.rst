@@ -94,7 +94,8 @@ unless it says otherwise.
        faults the whole CI took 37.7 minutes, so the sweep was cut to 12
        cycles a step with the last 6 measured (op1db and PAE within 0.15 of
        the 20-cycle sweep at tt, ss_cold and ff_hot) and the model sweep to
-       8 cycles a step. The whole CI then took 24.2 minutes on 8 cores.
+       8 cycles a step. The whole CI then took 24.2 minutes on 8 cores
+       (commit a5412b9, nothing else running).
      - CI wall time and each bench's time on the extraction in each closing
        note.
    * - N1
@@ -191,16 +192,17 @@ unless it says otherwise.
      - IMD3 at 6 dBm total output has no margin on the transistors (-25.0
        dBc at ss_cold on the schematic), and the model will inherit it.
      - serious
-     - Not fixed. A lower auxiliary tap and main current gave -29.8 dBc or
-       better on the extracted core, but cut the output P1dB at ff_cold to
-       11.2 dBm, because the gain there droops 1.3 dB before the auxiliary
-       stage turns on. The first cut's bias was kept. Design-failure note on
-       the cancellation bias. With that bias the model, fitted to the
-       extracted core, gives -25.94 dBc at ss_cold, so imd3_high is met with
-       under 1 dB of margin.
+     - A lower auxiliary tap and main current gave -29.8 dBc or better on
+       the extracted core, but cut the output P1dB at ff_cold to 11.2 dBm,
+       because a tap that is a fixed fraction of vg_main turns the
+       auxiliary stage on late at fast corners. The auxiliary ladder now
+       ends on its own foot node near 0.26 V, so vg_aux moves by only 0.55
+       of vg_main across process. The model fitted to the extracted core
+       gives -28.9 dBc or better at every corner, and the output P1dB at
+       ff_cold stays near 16 dBm. Design-failure note on the cancellation
+       bias.
      - ``make imd3`` (transistor two-tone bench, recorded in the record of
-       the transistor two-tone runs); imd3_high from the model in CI;
-       pending row imd3_cancellation.
+       the transistor two-tone runs); imd3_high from the model in CI.
 
 2 Changes since the plan
 ------------------------
@@ -253,6 +255,10 @@ They have not had a review of their own.
        stress margin at ff_hot. The trim was kept with the first cut's bias.
    * - Interstage coil 3.7 nH instead of 4.12 nH
      - Re-centred on the extracted capacitance of the drawn core.
+   * - Auxiliary gate ladder on its own foot node (XMladder_foot, about
+       20 uA, into XRladder_foot), tap 0.55
+     - C7: the fixed-fraction tap could not serve ss_cold and ff_cold at
+       once.
 
 The model, its bench and the planted faults differ from the plan in the ways
 listed below. They have not had a review of their own.

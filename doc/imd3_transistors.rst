@@ -533,3 +533,18 @@ IMD3.
      - 4.37 / -36.82
      - 5.41 / -35.51
      - 6.44 / -34.52
+
+8 The ladder-foot bias
+----------------------
+
+The auxiliary gate ladder now ends on its own foot node (design-failure note
+on the cancellation bias). The model fitted to the extracted core with this
+bias (record of the complex-envelope model, section 4) gives -28.89 dBc at
+tt, -29.23 at ss_hot, -29.06 at ss_cold, -30.00 at ff_cold and -31.88 at
+ff_hot. A first transistor two-tone run at the five corners on 2026-12-22
+shared the machine with a whole sign-off run and stopped at the bench's
+60-minute limit at every corner, with no figure. A second run was started
+with nothing else running; its figures are not in this record yet, so the
+transistor IMD3 of this bias is not confirmed, and doc/imd3_transistors.csv
+still holds the figures of section 7, which the datasheet marks as those of
+the previous ladder.

@@ -57,7 +57,7 @@ drive referred to the die ground and the supply and load on the board.
 
 The table below is copied from `spec/table.md` of the whole
 `signoff run signoff/ustra.toml` that `.ci/run` made on a fresh clone of
-this tree at commit a5412b9 on 2026-12-22, which ended in `SIGNOFF OPEN`.
+this tree at commit 84757ed on 2026-12-22, which ended in `SIGNOFF OPEN`.
 Every row was met. In every bench row the driver, the main and auxiliary
 stages and the replica are simulated from their extracted layout
 (capacitance only), and the coils, the bias generator and the vdd decoupling
@@ -70,8 +70,8 @@ g5v0d10v5 gate rows, the two mismatch rows and coil_loss are the project's
 own.
 
 In the same run the planted faults aux_bias_short (caught by aux_idle_low)
-and main_bias_on_aux (caught by imd3_high from the model, -15.5 to
--11.1 dBc) were caught. The planted fault bias_taps_swapped was not caught,
+and main_bias_on_aux (caught by imd3_high from the model, -14.9 to
+-9.0 dBc) were caught. The planted fault bias_taps_swapped was not caught,
 because the main and auxiliary stages are the same circuit and exchanging
 their gate biases only exchanges their names; it is the one open item of the
 run and stands in `signoff/pending` as a listed miss. `signoff run
@@ -82,40 +82,40 @@ generated from this run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical | at least 6 | 11.137 | dBm | tt | 11.137 | 11.137 | met on the schematic |
-| Output power at -10 dBm available input, high range, from supply ramp, transistors | at least 6 | 9.0464 | dBm | ss_hot | 9.0464 | 14.156 | met on the schematic |
-| High-range transducer gain at 2.44 GHz, extracted core | at least 16 | 18.429 | dB | ss_hot high_range=1 | 18.429 | 24.122 | met on the schematic |
-| High-range output P1dB, extracted core | at least 13 | 15.348 | dBm | ss_cold high_range=1 | 15.348 | 17.644 | met on the schematic |
-| High-range PAE at P1dB, extracted core | at least 12 | 34.718 | % | ss_cold high_range=1 | 34.718 | 36.789 | met on the schematic |
-| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep | at most 1.8 | 1.5755 | V | ff_hot high_range=1 | 1.4913 | 1.5755 | met on the schematic |
-| Low-range PAE at 6 dBm output, transistors | at least 8 | 9.6768 | % | ff_hot high_range=0 | 9.6768 | 12.716 | met on the schematic |
-| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep | at most 1.8 | 1.4714 | V | ss_hot high_range=0 | 1.3124 | 1.4714 | met on the schematic |
-| High-range quiescent supply current, typical, 10 mismatch samples, transistors | at most 45 | 15.361 | mA | tt high_range=1 sample 7 | 13.21 | 15.361 | met on the schematic |
-| Low-range quiescent supply current, typical, transistors | at most 10 | 3.7369 | mA | tt high_range=0 | 3.7369 | 3.7369 | met on the schematic (stretch) |
-| High-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 4560.7 |  | ff_cold high_range=1 | 4560.7 | 5954 | met on the schematic |
-| High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.13554 |  | ss_hot high_range=1 | 0.11741 | 0.13554 | met on the schematic |
-| Low-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 3303 |  | ff_cold high_range=0 | 3303 | 8010.4 | met on the schematic |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical | at least 6 | 10.484 | dBm | tt | 10.484 | 10.484 | met on the schematic |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors | at least 6 | 8.5992 | dBm | ss_hot | 8.5992 | 13.49 | met on the schematic |
+| High-range transducer gain at 2.44 GHz, extracted core | at least 16 | 18.747 | dB | ss_hot high_range=1 | 18.747 | 24.401 | met on the schematic |
+| High-range output P1dB, extracted core | at least 13 | 14.888 | dBm | ss_cold high_range=1 | 14.888 | 17.314 | met on the schematic |
+| High-range PAE at P1dB, extracted core | at least 12 | 30.996 | % | ff_cold high_range=1 | 30.996 | 35.178 | met on the schematic |
+| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep | at most 1.8 | 1.5791 | V | ff_hot high_range=1 | 1.4915 | 1.5791 | met on the schematic |
+| Low-range PAE at 6 dBm output, transistors | at least 8 | 9.6558 | % | ff_hot high_range=0 | 9.6558 | 12.694 | met on the schematic |
+| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep | at most 1.8 | 1.4581 | V | ss_hot high_range=0 | 1.3125 | 1.4581 | met on the schematic |
+| High-range quiescent supply current, typical, 10 mismatch samples, transistors | at most 45 | 15.13 | mA | tt high_range=1 sample 7 | 13.079 | 15.13 | met on the schematic |
+| Low-range quiescent supply current, typical, transistors | at most 10 | 3.7568 | mA | tt high_range=0 | 3.7568 | 3.7568 | met on the schematic (stretch) |
+| High-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 4298.5 |  | ff_cold high_range=1 | 4298.5 | 5564.7 | met on the schematic |
+| High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.13553 |  | ss_hot high_range=1 | 0.11738 | 0.13553 | met on the schematic |
+| Low-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 3302.2 |  | ff_cold high_range=0 | 3302.2 | 8012.7 | met on the schematic |
 | Low-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12799 |  | ss_hot high_range=0 | 0.10854 | 0.12799 | met on the schematic |
-| Model output power against the extracted core at the high-range P1dB drive, magnitude | at most 0.5 | 0.05085 | dB | ff_hot | 0.027401 | 0.05085 | met on the schematic |
-| High-range IMD3 at 6 dBm total output, tones 5 MHz apart, from the model | at most -25 | -25.944 | dBc | ss_cold | -34.815 | -25.944 | met on the schematic |
-| High-range PAE 6 dB below P1dB, from the model | at least 10 | 13.813 | % | ff_hot | 13.813 | 16.152 | met on the schematic (stretch) |
-| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 58.178 | dB | ss_hot high_range=0 | 58.178 | 97.233 | met on the schematic |
-| Auxiliary stage mean current over the whole low-range drive sweep, transistors | at least -0.01, at most 0.1 | 0.0016327 | mA | ss_hot high_range=0 | 0.0016327 | 0.015393 | met on the schematic |
-| Auxiliary stage idle current in the low range, where its gate bias is grounded, transistors | at most 10 | 0.017906 | uA | ff_hot high_range=0 | 0.0054265 | 0.017906 | met on the schematic |
-| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 0.3044 | mV | ss_cold high_range=0 | 0.0002 | 0.3044 | met on the schematic |
-| Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors | at most 10 | 0.214 | mV | ss_hot high_range=0 | 0.009 | 0.214 | met on the schematic |
-| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the high-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5 | 5.0154 | V | ff_cold high_range=1 | 3.0836 | 5.0154 | met on the schematic |
-| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the low-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5 | 4.4732 | V | ff_cold high_range=0 | 2.8035 | 4.4732 | met on the schematic |
-| Low-range PAE at 6 dBm output, typical, 8 mismatch samples, shows the tail mirror's mismatch does not starve the main stage, transistors | at least 8 | 11.035 | % | tt high_range=0 sample 3 | 11.035 | 11.248 | met on the schematic |
-| Auxiliary stage mean current over the low-range drive sweep, typical, 8 mismatch samples, shows the tail mirror's mismatch does not turn the auxiliary stage on, transistors | at least -0.01, at most 0.1 | 0.0015032 | mA | tt high_range=0 sample 4 | 0.0015032 | 0.002717 | met on the schematic |
+| Model output power against the extracted core at the high-range P1dB drive, magnitude | at most 0.5 | 0.094809 | dB | ff_cold | 0.008123 | 0.094809 | met on the schematic |
+| High-range IMD3 at 6 dBm total output, tones 5 MHz apart, from the model | at most -25 | -28.889 | dBc | tt | -31.878 | -28.889 | met on the schematic |
+| High-range PAE 6 dB below P1dB, from the model | at least 10 | 13.049 | % | ff_cold | 13.049 | 14.8 | met on the schematic (stretch) |
+| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 58.078 | dB | ss_hot high_range=0 | 58.078 | 96.558 | met on the schematic |
+| Auxiliary stage mean current over the whole low-range drive sweep, transistors | at least -0.01, at most 0.1 | 0.0016864 | mA | ss_hot high_range=0 | 0.0016864 | 0.016578 | met on the schematic |
+| Auxiliary stage idle current in the low range, where its gate bias is grounded, transistors | at most 10 | 0.018863 | uA | ff_hot high_range=0 | 0.0010989 | 0.018863 | met on the schematic |
+| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 0.31 | mV | ss_cold high_range=0 | 0.0003 | 0.31 | met on the schematic |
+| Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors | at most 10 | 0.2453 | mV | ss_hot high_range=0 | 0.0117 | 0.2453 | met on the schematic |
+| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the high-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5 | 4.906 | V | ff_hot high_range=1 | 3.0856 | 4.906 | met on the schematic |
+| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the low-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5 | 4.4735 | V | ff_cold high_range=0 | 2.8039 | 4.4735 | met on the schematic |
+| Low-range PAE at 6 dBm output, typical, 8 mismatch samples, shows the tail mirror's mismatch does not starve the main stage, transistors | at least 8 | 11.018 | % | tt high_range=0 sample 3 | 11.018 | 11.255 | met on the schematic |
+| Auxiliary stage mean current over the low-range drive sweep, typical, 8 mismatch samples, shows the tail mirror's mismatch does not turn the auxiliary stage on, transistors | at least -0.01, at most 0.1 | 0.0015158 | mA | tt high_range=0 sample 4 | 0.0015158 | 0.002869 | met on the schematic |
 | Combining transformer loss at 2.44 GHz into 50 ohm, coils alone | at most 1.2 | 0.87943 | dB | ff_cold | 0.87206 | 0.87943 | met on the schematic |
 
 `signoff/pending` stands as follows.
 
 ```
 # Open items of Ustra. Each row is still run and printed by signoff.
-ustra:faults:bias_taps_swapped  listed miss: the main and auxiliary stages are the same circuit (48 common-source fingers, 96 cascode fingers, the same DC blocks and gate resistors), so exchanging their gate biases only exchanges their names; on the extracted core the model's IMD3 at 6 dBm moves by 0.5 to 1.0 dB, through the two stages' different cascode biases, and stays within -25 dBc at every corner (worst -25.37 dBc at ss_cold, against -25.94 dBc without the fault); main_bias_on_aux is the circuit fault that moves the model
-imd3_cancellation               the transistor IMD3 at 6 dBm has no 3 dB margin under -25 dBc (-25.9 dBc at ss_cold on the extracted core with the kept bias, best figure; the model gives -25.94 dBc there); the cancellation bias that reached -29.8 dBc or better on the extracted core cut op1db_high to 11.2 dBm at ff_cold, see the note on the cancellation bias
+ustra:faults:bias_taps_swapped  listed miss: the main and auxiliary stages are the same circuit (48 common-source fingers, 96 cascode fingers, the same DC blocks and gate resistors), so exchanging their gate biases only exchanges their names; on the extracted core the model's IMD3 at 6 dBm moves by 0.2 to 1.0 dB, through the two stages' different cascode biases, and stays within -25 dBc at every corner (worst -28.65 dBc at ss_cold, against -29.06 dBc without the fault); main_bias_on_aux is the circuit fault that moves the model
+imd3_cancellation               the ladder-foot bias gives -28.89 dBc or better at 6 dBm from the model fitted to the extracted core at every corner (worst tt), against the -28 dBc aim; the transistor two-tone runs that confirm it on the extracted core have not finished (a first run stopped at the 60-minute bench limit on a shared machine)
 ```
 
 ## 5 Use

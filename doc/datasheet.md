@@ -49,36 +49,36 @@ Each row is judged at the sign-off corners listed below unless the row names its
 
 ## 4 Electrical characteristics
 
-The table below lists every specification row with the values of signoff run signoff/ustra.toml, commit a5412b9, whose verdict was OPEN. Min and Max are taken over every corner, range and mismatch sample of a row. Typ is the value at tt, or the span of the tt values where tt gives several. Stretch rows are reported but do not decide the verdict. In a figure of the extracted core the driver, main and auxiliary stages and the replica are extracted from the drawn layout (capacitance only), while the coils, the bias generator and the vdd decoupling stay schematic.
+The table below lists every specification row with the values of signoff run signoff/ustra.toml, commit 84757ed, whose verdict was OPEN. Min and Max are taken over every corner, range and mismatch sample of a row. Typ is the value at tt, or the span of the tt values where tt gives several. Stretch rows are reported but do not decide the verdict. In a figure of the extracted core the driver, main and auxiliary stages and the replica are extracted from the drawn layout (capacitance only), while the coils, the bias generator and the vdd decoupling stay schematic.
 
 | Parameter                                                                                                                                                                                                                             | Limit        | Min      | Typ                  | Max      | Unit | View           | Stretch | Result        |
 |---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------|----------|----------------------|----------|------|----------------|---------|---------------|
-| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical                                                                                                                                           | at least 6   | 11.14    | 11.14                | 11.14    | dBm  | extracted core |         | met           |
-| Output power at -10 dBm available input, high range, from supply ramp, transistors                                                                                                                                                    | at least 6   | 9.046    | 11.14                | 14.16    | dBm  | extracted core |         | met           |
-| High-range transducer gain at 2.44 GHz, extracted core                                                                                                                                                                                | at least 16  | 18.43    | 20.62                | 24.12    | dB   | extracted core |         | met           |
-| High-range output P1dB, extracted core                                                                                                                                                                                                | at least 13  | 15.35    | 17.01                | 17.64    | dBm  | extracted core |         | met           |
-| High-range PAE at P1dB, extracted core                                                                                                                                                                                                | at least 12  | 34.72    | 36.79                | 36.79    | %    | extracted core |         | met           |
-| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep                                                                                                                                                      | at most 1.8  | 1.491    | 1.521                | 1.575    | V    | extracted core |         | met           |
-| Low-range PAE at 6 dBm output, transistors                                                                                                                                                                                            | at least 8   | 9.677    | 11.12                | 12.72    | %    | extracted core |         | met           |
-| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep                                                                                                                                                       | at most 1.8  | 1.312    | 1.392                | 1.471    | V    | extracted core |         | met           |
-| High-range quiescent supply current, typical, 10 mismatch samples, transistors                                                                                                                                                        | at most 45   | 13.21    | 13.21 to 15.36       | 15.36    | mA   | extracted core |         | met           |
-| Low-range quiescent supply current, typical, transistors                                                                                                                                                                              | at most 10   | 3.737    | 3.737                | 3.737    | mA   | extracted core | yes     | met (stretch) |
-| High-range Rollett K, least from 0.5 to 8 GHz, transistors                                                                                                                                                                            | at least 1   | 4561     | 5326                 | 5954     |      | extracted core |         | met           |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical                                                                                                                                           | at least 6   | 10.48    | 10.48                | 10.48    | dBm  | extracted core |         | met           |
+| Output power at -10 dBm available input, high range, from supply ramp, transistors                                                                                                                                                    | at least 6   | 8.599    | 10.48                | 13.49    | dBm  | extracted core |         | met           |
+| High-range transducer gain at 2.44 GHz, extracted core                                                                                                                                                                                | at least 16  | 18.75    | 20.93                | 24.4     | dB   | extracted core |         | met           |
+| High-range output P1dB, extracted core                                                                                                                                                                                                | at least 13  | 14.89    | 16.4                 | 17.31    | dBm  | extracted core |         | met           |
+| High-range PAE at P1dB, extracted core                                                                                                                                                                                                | at least 12  | 31       | 35.18                | 35.18    | %    | extracted core |         | met           |
+| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep                                                                                                                                                      | at most 1.8  | 1.491    | 1.521                | 1.579    | V    | extracted core |         | met           |
+| Low-range PAE at 6 dBm output, transistors                                                                                                                                                                                            | at least 8   | 9.656    | 11.1                 | 12.69    | %    | extracted core |         | met           |
+| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep                                                                                                                                                       | at most 1.8  | 1.312    | 1.383                | 1.458    | V    | extracted core |         | met           |
+| High-range quiescent supply current, typical, 10 mismatch samples, transistors                                                                                                                                                        | at most 45   | 13.08    | 13.08 to 15.13       | 15.13    | mA   | extracted core |         | met           |
+| Low-range quiescent supply current, typical, transistors                                                                                                                                                                              | at most 10   | 3.757    | 3.757                | 3.757    | mA   | extracted core | yes     | met (stretch) |
+| High-range Rollett K, least from 0.5 to 8 GHz, transistors                                                                                                                                                                            | at least 1   | 4298     | 4917                 | 5565     |      | extracted core |         | met           |
 | High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors                                                                                                                                                                 | at most 1    | 0.1174   | 0.1174               | 0.1355   |      | extracted core |         | met           |
-| Low-range Rollett K, least from 0.5 to 8 GHz, transistors                                                                                                                                                                             | at least 1   | 3303     | 5773                 | 8010     |      | extracted core |         | met           |
+| Low-range Rollett K, least from 0.5 to 8 GHz, transistors                                                                                                                                                                             | at least 1   | 3302     | 5772                 | 8013     |      | extracted core |         | met           |
 | Low-range magnitude of delta, largest from 0.5 to 8 GHz, transistors                                                                                                                                                                  | at most 1    | 0.1085   | 0.1085               | 0.128    |      | extracted core |         | met           |
-| Model output power against the extracted core at the high-range P1dB drive, magnitude                                                                                                                                                 | at most 0.5  | 0.0274   | 0.03192              | 0.05085  | dB   | model          |         | met           |
-| High-range IMD3 at 6 dBm total output, tones 5 MHz apart, from the model                                                                                                                                                              | at most -25  | -34.81   | -28.7                | -25.94   | dBc  | model          |         | met           |
-| High-range PAE 6 dB below P1dB, from the model                                                                                                                                                                                        | at least 10  | 13.81    | 16.15                | 16.15    | %    | model          | yes     | met (stretch) |
-| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors                                                                                                                                                  | at least 20  | 58.18    | 60.71 to 89.77       | 97.23    | dB   | extracted core |         | met           |
-| Auxiliary stage mean current over the whole low-range drive sweep, transistors                                                                                                                                                        | -0.01 to 0.1 | 0.001633 | 0.001863             | 0.01539  | mA   | extracted core |         | met           |
-| Auxiliary stage idle current in the low range, where its gate bias is grounded, transistors                                                                                                                                           | at most 10   | 0.005427 | 0.008756             | 0.01791  | uA   | extracted core |         | met           |
-| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors                                                                                                                                            | at most 10   | 0.0002   | 0.0091 to 0.143      | 0.3044   | mV   | extracted core |         | met           |
-| Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors                                                                                                                                             | at most 10   | 0.009    | 0.0097 to 0.099      | 0.214    | mV   | extracted core |         | met           |
-| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the high-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5  | 3.084    | 3.916                | 5.015    | V    | extracted core |         | met           |
-| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the low-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors  | at most 5.5  | 2.804    | 3.425                | 4.473    | V    | extracted core |         | met           |
-| Low-range PAE at 6 dBm output, typical, 8 mismatch samples, shows the tail mirror's mismatch does not starve the main stage, transistors                                                                                              | at least 8   | 11.03    | 11.03 to 11.25       | 11.25    | %    | extracted core |         | met           |
-| Auxiliary stage mean current over the low-range drive sweep, typical, 8 mismatch samples, shows the tail mirror's mismatch does not turn the auxiliary stage on, transistors                                                          | -0.01 to 0.1 | 0.001503 | 0.001503 to 0.002717 | 0.002717 | mA   | extracted core |         | met           |
+| Model output power against the extracted core at the high-range P1dB drive, magnitude                                                                                                                                                 | at most 0.5  | 0.008123 | 0.05617              | 0.09481  | dB   | model          |         | met           |
+| High-range IMD3 at 6 dBm total output, tones 5 MHz apart, from the model                                                                                                                                                              | at most -25  | -31.88   | -28.89               | -28.89   | dBc  | model          |         | met           |
+| High-range PAE 6 dB below P1dB, from the model                                                                                                                                                                                        | at least 10  | 13.05    | 14.8                 | 14.8     | %    | model          | yes     | met (stretch) |
+| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors                                                                                                                                                  | at least 20  | 58.08    | 60.7 to 91.57        | 96.56    | dB   | extracted core |         | met           |
+| Auxiliary stage mean current over the whole low-range drive sweep, transistors                                                                                                                                                        | -0.01 to 0.1 | 0.001686 | 0.001888             | 0.01658  | mA   | extracted core |         | met           |
+| Auxiliary stage idle current in the low range, where its gate bias is grounded, transistors                                                                                                                                           | at most 10   | 0.001099 | 0.008783             | 0.01886  | uA   | extracted core |         | met           |
+| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors                                                                                                                                            | at most 10   | 0.0003   | 0.013 to 0.144       | 0.31     | mV   | extracted core |         | met           |
+| Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors                                                                                                                                             | at most 10   | 0.0117   | 0.0117 to 0.094      | 0.2453   | mV   | extracted core |         | met           |
+| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the high-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5  | 3.086    | 3.774                | 4.906    | V    | extracted core |         | met           |
+| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the low-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors  | at most 5.5  | 2.804    | 3.425                | 4.474    | V    | extracted core |         | met           |
+| Low-range PAE at 6 dBm output, typical, 8 mismatch samples, shows the tail mirror's mismatch does not starve the main stage, transistors                                                                                              | at least 8   | 11.02    | 11.02 to 11.25       | 11.25    | %    | extracted core |         | met           |
+| Auxiliary stage mean current over the low-range drive sweep, typical, 8 mismatch samples, shows the tail mirror's mismatch does not turn the auxiliary stage on, transistors                                                          | -0.01 to 0.1 | 0.001516 | 0.001516 to 0.002869 | 0.002869 | mA   | extracted core |         | met           |
 | Combining transformer loss at 2.44 GHz into 50 ohm, coils alone                                                                                                                                                                       | at most 1.2  | 0.8721   | 0.8721               | 0.8794   | dB   | schematic      |         | met           |
 
 ## 5 Plots
@@ -87,17 +87,17 @@ The table below lists every specification row with the values of signoff run sig
 
 ![Ustra drive sweep at 2.44 GHz, high range](datasheet/sweep_high.png)
 
-*Figure 1. Output power, transducer gain and PAE against available input power at 2.44 GHz, high range, at every corner. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit a5412b9.*
+*Figure 1. Output power, transducer gain and PAE against available input power at 2.44 GHz, high range, at every corner. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 84757ed.*
 
 ![Ustra drive sweep at 2.44 GHz, low range](datasheet/sweep_low.png)
 
-*Figure 2. Output power, transducer gain and PAE against available input power at 2.44 GHz, low range, at every corner. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit a5412b9.*
+*Figure 2. Output power, transducer gain and PAE against available input power at 2.44 GHz, low range, at every corner. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 84757ed.*
 
 ### 5.2 AM-AM and AM-PM
 
 ![Ustra AM-AM and AM-PM, high range](datasheet/amam_high.png)
 
-*Figure 3. Transducer gain and output phase against available input power, high range. Lines are the model run from the tables, circles the transistor points that the tables were fitted on (extracted core), and stars the CW transistor check at the P1dB drive. Corners tt, ss_hot, ss_cold, ff_cold, ff_hot, from signoff run signoff/ustra.toml, commit a5412b9.*
+*Figure 3. Transducer gain and output phase against available input power, high range. Lines are the model run from the tables, circles the transistor points that the tables were fitted on (extracted core), and stars the CW transistor check at the P1dB drive. Corners tt, ss_hot, ss_cold, ff_cold, ff_hot, from signoff run signoff/ustra.toml, commit 84757ed.*
 
 ### 5.3 Layout
 
@@ -107,12 +107,12 @@ The table below lists every specification row with the values of signoff run sig
 
 ## 6 IMD3
 
-The table compares the IMD3 of the model with that of the transistors, high range, at 6 dBm total output with two tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml, commit a5412b9. The difference is the model's IMD3 less the transistors'.
+The table compares the IMD3 of the model with that of the transistors, high range, at 6 dBm total output with two tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml, commit 84757ed. The difference is the model's IMD3 less the transistors'.
 
-| Corner  | Model (dBc) | Transistors (dBc) | Difference (dB) | Transistor view | Transistor run                                                |
-|---------|-------------|-------------------|-----------------|-----------------|---------------------------------------------------------------|
-| tt      | -28.7       | -28.68            | -0.02           | extracted core  | make imd3 (four levels from 2 dB below) on 2026-12-22         |
-| ss_hot  | -28.12      | -28.22            | +0.10           | extracted core  | make imd3 (four levels from 2 dB below) on 2026-12-22         |
-| ss_cold | -25.94      | -25.9             | -0.04           | extracted core  | make imd3 (four levels from 2 dB below) on 2026-12-22         |
-| ff_cold | -29.62      | -28.78            | -0.84           | extracted core  | make imd3 with the levels 1 dB higher (below=1) on 2026-12-22 |
-| ff_hot  | -34.81      | -34.94            | +0.12           | extracted core  | make imd3 (four levels from 2 dB below) on 2026-12-22         |
+| Corner  | Model (dBc) | Transistors (dBc) | Difference (dB) | Transistor view                                       | Transistor run                                      |
+|---------|-------------|-------------------|-----------------|-------------------------------------------------------|-----------------------------------------------------|
+| tt      | -28.89      | -28.68            | -0.21           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 on 2026-12-22                             |
+| ss_hot  | -29.23      | -28.22            | -1.01           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 on 2026-12-22                             |
+| ss_cold | -29.06      | -25.9             | -3.16           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 on 2026-12-22                             |
+| ff_cold | -30         | -28.78            | -1.22           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 with the levels 1 dB higher on 2026-12-22 |
+| ff_hot  | -31.88      | -34.94            | +3.06           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 on 2026-12-22                             |
