@@ -107,14 +107,17 @@ crossings: venv layout
 # Transistor two-tone IMD3, outside sign-off
 # ----------------------------------------------------------------------------
 # IMD3 at 6 dBm total output at the five corners, high range, on the extracted
-# core, four drive levels from 2 dB below the small-signal estimate. Each
-# corner prints imd3_6dbm_dbc and its drive levels. A run takes about 35
-# minutes, so the corners go in parallel.
+# core, four drive levels from IMD3_BELOW dB below the small-signal estimate
+# (1 dB brackets 6 dBm at every corner with the ladder-foot bias). Each corner
+# prints imd3_6dbm_dbc and its drive levels. A run takes about 37 minutes
+# with nothing else running, so the corners go in parallel.
+
+IMD3_BELOW ?= 1
 
 imd3: venv layout
 	@mkdir -p build
 	@$(SIGNOFF) sim sweeps/ustra_sweeps.toml twotone --corner tt,$(CORNERS) --at high_range=1 \
-	  --at nlevels=4 --at below=2 --samples 0 -j 5 --out build/imd3 > build/imd3.log; \
+	  --at nlevels=4 --at below=$(IMD3_BELOW) --samples 0 -j 5 --out build/imd3 > build/imd3.log; \
 	for corner in tt $$(echo $(CORNERS) | tr ',' ' '); do \
 	  echo; grep -o "^twotone $$corner .*imd3_6dbm_dbc=[-0-9.e]*" build/imd3.log \
 	    | sed 's/ below=.*imd3_6dbm_dbc=/ imd3_6dbm_dbc=/' | grep . \

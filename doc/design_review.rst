@@ -198,8 +198,9 @@ unless it says otherwise.
        auxiliary stage on late at fast corners. The auxiliary ladder now
        ends on its own foot node near 0.26 V, so vg_aux moves by only 0.55
        of vg_main across process. The model fitted to the extracted core
-       gives -28.9 dBc or better at every corner, and the output P1dB at
-       ff_cold stays near 16 dBm. Design-failure note on the cancellation
+       gives -28.9 dBc or better at every corner, the transistor two-tone
+       bench on the extracted core -28.5 dBc or better, and the output P1dB
+       at ff_cold stays near 16 dBm. Design-failure note on the cancellation
        bias.
      - ``make imd3`` (transistor two-tone bench, recorded in the record of
        the transistor two-tone runs); imd3_high from the model in CI.

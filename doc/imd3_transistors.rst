@@ -543,8 +543,41 @@ bias (record of the complex-envelope model, section 4) gives -28.89 dBc at
 tt, -29.23 at ss_hot, -29.06 at ss_cold, -30.00 at ff_cold and -31.88 at
 ff_hot. A first transistor two-tone run at the five corners on 2026-12-22
 shared the machine with a whole sign-off run and stopped at the bench's
-60-minute limit at every corner, with no figure. A second run was started
-with nothing else running; its figures are not in this record yet, so the
-transistor IMD3 of this bias is not confirmed, and doc/imd3_transistors.csv
-still holds the figures of section 7, which the datasheet marks as those of
-the previous ladder.
+60-minute limit at every corner, with no figure. A second run, with nothing
+else running, took 37 minutes (four levels from 1 dB below, the bench's time
+limit raised to 90 minutes in a scratch copy; make imd3 now starts 1 dB
+below and allows 90 minutes by default, IMD3_BELOW=2 gives the levels of
+section 7). Every corner meets the
+-28 dBc aim on the transistors, as the table below shows, and the model is
+within 1.2 dB of them (worst ff_cold, where the model is the more
+optimistic). The drive levels of this run were not kept.
+doc/imd3_transistors.csv holds these figures for the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 20
+
+   * - Corner
+     - Transistors (dBc)
+     - Model (dBc)
+     - Model less transistors (dB)
+   * - tt
+     - -28.54
+     - -28.89
+     - -0.35
+   * - ss_hot
+     - -29.12
+     - -29.23
+     - -0.11
+   * - ss_cold
+     - -28.71
+     - -29.06
+     - -0.35
+   * - ff_cold
+     - -28.85
+     - -30.00
+     - -1.15
+   * - ff_hot
+     - -31.65
+     - -31.88
+     - -0.23

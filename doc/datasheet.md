@@ -109,10 +109,10 @@ The table below lists every specification row with the values of signoff run sig
 
 The table compares the IMD3 of the model with that of the transistors, high range, at 6 dBm total output with two tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml, commit 84757ed. The difference is the model's IMD3 less the transistors'.
 
-| Corner  | Model (dBc) | Transistors (dBc) | Difference (dB) | Transistor view                                       | Transistor run                                      |
-|---------|-------------|-------------------|-----------------|-------------------------------------------------------|-----------------------------------------------------|
-| tt      | -28.89      | -28.68            | -0.21           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 on 2026-12-22                             |
-| ss_hot  | -29.23      | -28.22            | -1.01           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 on 2026-12-22                             |
-| ss_cold | -29.06      | -25.9             | -3.16           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 on 2026-12-22                             |
-| ff_cold | -30         | -28.78            | -1.22           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 with the levels 1 dB higher on 2026-12-22 |
-| ff_hot  | -31.88      | -34.94            | +3.06           | extracted core, previous aux ladder (tap 0.77 to vss) | make imd3 on 2026-12-22                             |
+| Corner  | Model (dBc) | Transistors (dBc) | Difference (dB) | Transistor view | Transistor run                                              |
+|---------|-------------|-------------------|-----------------|-----------------|-------------------------------------------------------------|
+| tt      | -28.89      | -28.54            | -0.35           | extracted core  | make imd3 command with levels from 1 dB below on 2026-12-22 |
+| ss_hot  | -29.23      | -29.12            | -0.11           | extracted core  | make imd3 command with levels from 1 dB below on 2026-12-22 |
+| ss_cold | -29.06      | -28.71            | -0.35           | extracted core  | make imd3 command with levels from 1 dB below on 2026-12-22 |
+| ff_cold | -30         | -28.85            | -1.15           | extracted core  | make imd3 command with levels from 1 dB below on 2026-12-22 |
+| ff_hot  | -31.88      | -31.65            | -0.23           | extracted core  | make imd3 command with levels from 1 dB below on 2026-12-22 |
