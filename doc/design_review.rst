@@ -278,6 +278,13 @@ listed below. They have not had a review of their own.
        by about 0.01 dB.
    * - Planted fault main_bias_on_aux added beside bias_taps_swapped
      - The main and auxiliary stages are the same circuit, so exchanging
-       their gate biases only exchanges their names and moves no figure.
-       bias_taps_swapped stays in as a listed miss, and main_bias_on_aux
-       (both stages class C) is the circuit fault that moves the model.
+       their gate biases only exchanges their names in the high range and
+       moves no model figure past its limit. bias_taps_swapped stays in as
+       a listed miss, and main_bias_on_aux (both stages class C) is the
+       circuit fault that moves the model.
+   * - Planted fault bias_taps_swapped_low_range: the same patch aimed at
+       aux_idle_low
+     - In the low range the exchange turns the auxiliary stage on at idle
+       (1165 uA against 10 uA at tt on the extracted core), so the slip is
+       caught by a circuit row; the entry aimed at imd3_high stays a listed
+       miss.

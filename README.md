@@ -114,7 +114,7 @@ generated from this run.
 
 ```
 # Open items of Ustra. Each row is still run and printed by signoff.
-ustra:faults:bias_taps_swapped  listed miss: the main and auxiliary stages are the same circuit (48 common-source fingers, 96 cascode fingers, the same DC blocks and gate resistors), so exchanging their gate biases only exchanges their names; on the extracted core the model's IMD3 at 6 dBm moves by 0.2 to 1.0 dB, through the two stages' different cascode biases, and stays within -25 dBc at every corner (worst -28.65 dBc at ss_cold, against -29.06 dBc without the fault); main_bias_on_aux is the circuit fault that moves the model
+ustra:faults:bias_taps_swapped  listed miss: the main and auxiliary stages are the same circuit (48 common-source fingers, 96 cascode fingers, the same DC blocks and gate resistors), so exchanging their gate biases only exchanges their names; on the extracted core the model's IMD3 at 6 dBm moves by 0.2 to 1.0 dB, through the two stages' different cascode biases, and stays within -25 dBc at every corner (worst -28.65 dBc at ss_cold, against -29.06 dBc without the fault); main_bias_on_aux is the circuit fault that moves the model, and the same patch in the low range (bias_taps_swapped_low_range) is caught by aux_idle_low
 ```
 
 ## 5 Use
