@@ -57,7 +57,9 @@ drive referred to the die ground and the supply and load on the board.
 
 The table below is copied from `spec/table.md` of the whole
 `signoff run signoff/ustra.toml` that `.ci/run` made on a fresh clone of
-this tree at commit 84757ed on 2026-12-22, which ended in `SIGNOFF OPEN`.
+this tree at commit 4166bc6 on 2026-12-22, which ended in `SIGNOFF OPEN`
+(the whole `.ci/run` took 15.0 minutes on 8 cores with nothing else
+running).
 Every row was met. In every bench row the driver, the main and auxiliary
 stages and the replica are simulated from their extracted layout
 (capacitance only), and the coils, the bias generator and the vdd decoupling
@@ -69,12 +71,14 @@ cm_decay, aux_off_low, aux_idle_low, bias_settle, range_settle, the two
 g5v0d10v5 gate rows, the two mismatch rows and coil_loss are the project's
 own.
 
-In the same run the planted faults aux_bias_short (caught by aux_idle_low)
-and main_bias_on_aux (caught by imd3_high from the model, -14.9 to
--9.0 dBc) were caught. The planted fault bias_taps_swapped was not caught,
-because the main and auxiliary stages are the same circuit and exchanging
-their gate biases only exchanges their names; it is the one open item of the
-run and stands in `signoff/pending` as a listed miss. `signoff run
+In the same run the planted faults aux_bias_short (caught by aux_idle_low),
+main_bias_on_aux (caught by imd3_high from the model) and
+bias_taps_swapped_low_range (the gate biases exchanged, caught by
+aux_idle_low in the low range) were caught. The same exchange aimed at
+imd3_high, bias_taps_swapped, was not caught, because the main and
+auxiliary stages are the same circuit and in the high range exchanging
+their gate biases only exchanges their names; it is the one open item of
+the run and stands in `signoff/pending` as a listed miss. `signoff run
 signoff/core.toml` ended in `SIGNOFF PASS` (drc, lvs and pex of the four
 drawn leaves, their block rows, and the planted layout fault
 dc_block_quarter caught by lvs). The datasheet, doc/datasheet.md, is

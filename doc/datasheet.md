@@ -49,7 +49,7 @@ Each row is judged at the sign-off corners listed below unless the row names its
 
 ## 4 Electrical characteristics
 
-The table below lists every specification row with the values of signoff run signoff/ustra.toml, commit 84757ed, whose verdict was OPEN. Min and Max are taken over every corner, range and mismatch sample of a row. Typ is the value at tt, or the span of the tt values where tt gives several. Stretch rows are reported but do not decide the verdict. In a figure of the extracted core the driver, main and auxiliary stages and the replica are extracted from the drawn layout (capacitance only), while the coils, the bias generator and the vdd decoupling stay schematic.
+The table below lists every specification row with the values of signoff run signoff/ustra.toml, commit 4166bc6, whose verdict was OPEN. Min and Max are taken over every corner, range and mismatch sample of a row. Typ is the value at tt, or the span of the tt values where tt gives several. Stretch rows are reported but do not decide the verdict. In a figure of the extracted core the driver, main and auxiliary stages and the replica are extracted from the drawn layout (capacitance only), while the coils, the bias generator and the vdd decoupling stay schematic.
 
 | Parameter                                                                                                                                                                                                                             | Limit        | Min      | Typ                  | Max      | Unit | View           | Stretch | Result        |
 |---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------------|----------|----------------------|----------|------|----------------|---------|---------------|
@@ -87,17 +87,17 @@ The table below lists every specification row with the values of signoff run sig
 
 ![Ustra drive sweep at 2.44 GHz, high range](datasheet/sweep_high.png)
 
-*Figure 1. Output power, transducer gain and PAE against available input power at 2.44 GHz, high range, at every corner. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 84757ed.*
+*Figure 1. Output power, transducer gain and PAE against available input power at 2.44 GHz, high range, at every corner. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 4166bc6.*
 
 ![Ustra drive sweep at 2.44 GHz, low range](datasheet/sweep_low.png)
 
-*Figure 2. Output power, transducer gain and PAE against available input power at 2.44 GHz, low range, at every corner. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 84757ed.*
+*Figure 2. Output power, transducer gain and PAE against available input power at 2.44 GHz, low range, at every corner. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 4166bc6.*
 
 ### 5.2 AM-AM and AM-PM
 
 ![Ustra AM-AM and AM-PM, high range](datasheet/amam_high.png)
 
-*Figure 3. Transducer gain and output phase against available input power, high range. Lines are the model run from the tables, circles the transistor points that the tables were fitted on (extracted core), and stars the CW transistor check at the P1dB drive. Corners tt, ss_hot, ss_cold, ff_cold, ff_hot, from signoff run signoff/ustra.toml, commit 84757ed.*
+*Figure 3. Transducer gain and output phase against available input power, high range. Lines are the model run from the tables, circles the transistor points that the tables were fitted on (extracted core), and stars the CW transistor check at the P1dB drive. Corners tt, ss_hot, ss_cold, ff_cold, ff_hot, from signoff run signoff/ustra.toml, commit 4166bc6.*
 
 ### 5.3 Layout
 
@@ -107,7 +107,7 @@ The table below lists every specification row with the values of signoff run sig
 
 ## 6 IMD3
 
-The table compares the IMD3 of the model with that of the transistors, high range, at 6 dBm total output with two tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml, commit 84757ed. The difference is the model's IMD3 less the transistors'.
+The table compares the IMD3 of the model with that of the transistors, high range, at 6 dBm total output with two tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml, commit 4166bc6. The difference is the model's IMD3 less the transistors'.
 
 | Corner  | Model (dBc) | Transistors (dBc) | Difference (dB) | Transistor view | Transistor run                                              |
 |---------|-------------|-------------------|-----------------|-----------------|-------------------------------------------------------------|
