@@ -47,14 +47,13 @@ ranges. Nothing there gates CI.
 2 Results
 ---------
 
-The figures below come from ``make crossings`` run on 2026-12-22 on a copy
-of the tree at the commit that set the auxiliary cascode trim, with the
+The figures below come from ``make crossings CORES=8`` run on 2026-12-22 on
+a clone of the tree at commit 4166bc6 (ladder-foot bias of the auxiliary
+gate, drive sweep of 12 cycles a step with the last 6 measured), with the
 driver, main and auxiliary stages and the replica simulated from their
 extracted layout and the coils, bias generator and vdd decoupling from the
-schematic, with no mismatch. The drive sweep then ran 20 cycles a step
-with the last 10 measured, before it was cut to 12 and 6, and the crossings
-were not run again with the shorter steps. The high-range drive sweep gives
-the first table.
+schematic, with no mismatch. The run took 6.6 minutes on 8 cores. The
+high-range drive sweep gives the first table.
 
 .. list-table::
    :header-rows: 1
@@ -68,34 +67,34 @@ the first table.
      - ff_cold_rc_high
    * - Gain (dB)
      - at least 16
-     - 21.0
-     - 19.4
-     - 18.9
-     - 23.5
+     - 21.7
+     - 19.8
+     - 19.5
+     - 24.0
    * - Output P1dB (dBm)
      - at least 13
-     - 17.0
-     - 14.4
-     - 14.1
-     - 16.7
+     - 17.2
+     - 15.3
+     - 15.0
+     - 16.9
    * - PAE at P1dB (%)
      - at least 12
-     - 37.7
-     - 28.7
-     - 27.5
+     - 37.5
+     - 31.6
+     - 30.0
      - 36.4
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
      - 1.555
-     - 1.503
-     - 1.627
-     - 1.468
+     - 1.465
+     - 1.562
+     - 1.450
    * - Largest g5v0d10v5 gate voltage (V)
      - at most 5.5
-     - 3.69
-     - 3.77
-     - 3.53
-     - 3.92
+     - 3.68
+     - 3.95
+     - 3.74
+     - 4.05
 
 The low-range drive sweep gives the second table.
 
@@ -111,25 +110,25 @@ The low-range drive sweep gives the second table.
      - ff_cold_rc_high
    * - PAE at 6 dBm output (%)
      - at least 8
-     - 11.0
-     - 11.8
+     - 10.9
+     - 11.7
      - 11.6
-     - 11.2
+     - 11.1
    * - Auxiliary mean current (mA)
      - at most 0.1
-     - 0.0017
+     - 0.0028
      - 0.022
      - 0.018
-     - 0.0012
+     - 0.0019
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
-     - 1.425
-     - 1.293
-     - 1.523
+     - 1.426
+     - 1.302
+     - 1.530
      - 1.336
 
 The quiescent, stability and common-mode kick benches give the third table,
-as the worst of both ranges.
+as the worst of both ranges unless the figure names its range.
 
 .. list-table::
    :header-rows: 1
@@ -143,46 +142,52 @@ as the worst of both ranges.
      - ff_cold_rc_high
    * - High-range quiescent current (mA)
      - at most 45
-     - 10.3
-     - 15.6
-     - 14.7
-     - 11.1
+     - 11.2
+     - 17.2
+     - 16.3
+     - 12.0
    * - Bias error 1 us after power-up (mV)
      - at most 10
-     - 0.25
+     - 0.11
      - 0.12
-     - 0.12
-     - 0.27
+     - 0.13
+     - 0.10
    * - Bias error 1 us after RANGE flips (mV)
      - at most 10
-     - 0.26
+     - 0.12
      - 0.14
-     - 0.11
-     - 0.25
+     - 0.12
+     - 0.12
    * - Auxiliary idle current, low range (uA)
      - at most 10
      - 0.008
-     - 0.018
-     - 0.011
+     - 0.019
+     - 0.012
      - 0.006
+   * - Auxiliary idle current, high range (uA), for reference
+     -
+     - 15
+     - 361
+     - 207
+     - 25
    * - Least Rollett K
      - at least 1
-     - 4886
-     - 4965
-     - 6153
-     - 3301
+     - 4814
+     - 4969
+     - 6154
+     - 3265
    * - Largest magnitude of delta
      - at most 1
      - 0.133
      - 0.122
-     - 0.122
+     - 0.121
      - 0.135
    * - Common-mode decay (dB)
      - at least 20
      - 61
      - 58
      - 56
-     - 67
+     - 66
 
 The function bench, which starts every corner from a supply ramp, gives
 the output power at -10 dBm available input in the last table. The function
@@ -201,10 +206,10 @@ is listed for reference.
      - ff_cold_rc_high
    * - High range
      - at least 6
-     - 10.9
-     - 8.7
-     - 8.1
-     - 12.9
+     - 11.7
+     - 9.5
+     - 8.9
+     - 13.7
    * - Low range
      -
      - 7.6
@@ -212,7 +217,13 @@ is listed for reference.
      - 5.8
      - 7.9
 
-Every row holds at every crossing. The one figure that leaves the design's
-own margin is the largest nfet_01v8 voltage at ss_hot_rc_low in the high
-range, 1.627 V, which keeps 0.173 V of the 0.2 V margin under the 1.8 V
-rating. No block was mended for it, and it is left as a known margin.
+Every row holds at every crossing. Against the previous record (made before
+the ladder-foot bias, with 20-cycle steps) the high-range gain rose by 0.4
+to 0.7 dB and the output P1dB by 0.2 to 0.9 dB at the four crossings; the
+cut to 12 cycles moved op1db by 0.02 dB or less at three sign-off corners,
+so most of the change is the new auxiliary bias, but the two runs were not
+separated further. The largest nfet_01v8 voltage at ss_hot_rc_low in the
+high range fell from 1.627 V to 1.562 V, back within the design's 0.2 V
+margin under the 1.8 V rating. The auxiliary stage's high-range idle
+current reaches 361 uA at ff_hot_3v0, inside the 0.5 mA that the plan's
+current budget allows it; no row limits it.
