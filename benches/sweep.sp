@@ -8,7 +8,7 @@
 .include spice/ustra_bias.spice
 .include benches/bench_balun.spice
 
-.param high_range=1 vccd=1.8
+.param high_range=1 vccd=1.8 lscale=1
 .param f0=2.44e9 ncycles=12 tstep={ncycles/f0} nsteps=19
 
 * ---------------------------------------------------------------------------
@@ -36,7 +36,7 @@ xbalun  se rfin_p rfin_n bench_balun
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-xdut    rfin_p rfin_n rfout range vdd vccd vss vss_aux ustra
+xdut    rfin_p rfin_n rfout range vdd vccd vss vss_aux ustra lscale={lscale}
 rload   rfout 0 50
 
 .tran 2p {nsteps*tstep} 0 4p

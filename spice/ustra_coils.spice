@@ -12,15 +12,18 @@
 * resonates lsec at 2.44 GHz.
 
 .subckt ustra_coils drv_p drv_n pa_p pa_n rfout vdd vss
-+ lint=3.7n kint=0.6 lpri=1.8n kpri=0.6 lsec=2.6n ksec=0.716 csec_w=28.6
++ lint=3.7n kint=0.6 lpri=1.8n kpri=0.6 lsec=2.6n ksec=0.716 csec_w=28.6 lscale=1
+
+* series loss of a winding for a Q of 10 at 2.44 GHz, per henry
+.param wq={2*3.14159265*2.44e9/10}
 
 * ---------------------------------------------------------------------------
 * Interstage centre-tapped coil
 * ---------------------------------------------------------------------------
-lint_p  drv_p int_p {lint}
-rint_p  int_p vdd   {lint*1.533e9}
-lint_n  drv_n int_n {lint}
-rint_n  int_n vdd   {lint*1.533e9}
+lint_p  drv_p int_p {lint*lscale}
+rint_p  int_p vdd   {lint*lscale*(1+kint)*wq}
+lint_n  drv_n int_n {lint*lscale}
+rint_n  int_n vdd   {lint*lscale*(1+kint)*wq}
 kint    lint_p lint_n {-kint}
 
 * ---------------------------------------------------------------------------
@@ -28,12 +31,12 @@ kint    lint_p lint_n {-kint}
 * ---------------------------------------------------------------------------
 * Primary halves from each drain to the vdd centre tap. kpri couples the
 * halves, and ksec gives 0.8 between the whole primary and the secondary.
-lpri_p  pa_p pri_p {lpri}
-rpri_p  pri_p vdd  {lpri*1.533e9}
-lpri_n  pa_n pri_n {lpri}
-rpri_n  pri_n vdd  {lpri*1.533e9}
-lsec    sec_a sec_b {lsec}
-rsec    sec_b vss  {lsec*1.533e9}
+lpri_p  pa_p pri_p {lpri*lscale}
+rpri_p  pri_p vdd  {lpri*lscale*(1+kpri)*wq}
+lpri_n  pa_n pri_n {lpri*lscale}
+rpri_n  pri_n vdd  {lpri*lscale*(1+kpri)*wq}
+lsec    sec_a sec_b {lsec*lscale}
+rsec    sec_b vss  {lsec*lscale*wq}
 kpp     lpri_p lpri_n {-kpri}
 kps_p   lpri_p lsec   {ksec}
 kps_n   lpri_n lsec   {-ksec}
