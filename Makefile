@@ -33,14 +33,15 @@ PYTHON      ?= python3
 # ----------------------------------------------------------------------------
 # signoff sim judges every row of a bench, including the other range's, so
 # its exit status is not used. A run that gave no value fails the target.
-FIGURES := ^(gain_db|op1db_dbm|ip1db_dbm|pae_p1db_pct|gain_expansion_db|psat_dbm|pae_6dbm_pct|i_[a-z]+_6dbm_ma|vmax_nfet_v|vmax_g5v0d10v5_v|iaux_mean_ma)=
+FIGURES := ^(gain_db|op1db_dbm|ip1db_dbm|pae_p1db_pct|gain_expansion_db|psat_dbm|pae_6dbm_pct|i_[a-z]+_6dbm_ma|i_aux_peak_ma|vmax_nfet_v|vmax_g5v0d10v5_v|vfwd_junction_v)=
 REPORT  := awk -v figures='$(FIGURES)' ' \
   / not measured: / { void = 1 } \
-  /^sweep [a-z_]+ high_range=[0-9.]+: / { \
-    corner = $$2; split($$0, head, ": "); print ""; \
+  /^sweep [a-z_]+ high_range=[0-9.]+( lscale=[0-9.]+)?: / { \
+    corner = $$2; if ($$4 ~ /^lscale=/) corner = corner " " substr($$4, 1, length($$4) - 1); \
+    split($$0, head, ": "); print ""; \
     count = split(substr($$0, length(head[1]) + 3), items, ", "); \
     for (i = 1; i <= count; i++) if (items[i] ~ figures) { \
-      split(items[i], pair, "="); printf "%-8s %-20s %s\n", corner, pair[1], pair[2]; shown++ } } \
+      split(items[i], pair, "="); printf "%-19s %-20s %s\n", corner, pair[1], pair[2]; shown++ } } \
   END { if (void || !shown) { print "no figures: see the run log above" > "/dev/stderr"; exit 1 } }'
 
 .PHONY: venv typical corners test check crossings imd3 layout core model twotone datasheet clean
@@ -57,14 +58,14 @@ $(VENV)/.ready:
 # Drive sweeps
 # ----------------------------------------------------------------------------
 
-typical: venv
+typical: venv layout
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner tt --at high_range=$(HIGH_RANGE) --samples 0 \
 	  --out build/typical > build/typical.log; \
 	grep -h '^step:' build/typical/spec/sweep/tt_*/post.log | sed 's/^step: //'; \
 	$(REPORT) build/typical.log || { cat build/typical.log; exit 1; }
 
-corners: venv
+corners: venv layout
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner $(CORNERS) --at high_range=$(HIGH_RANGE) --samples 0 \
 	  -j $(CORES) --out build/corners > build/corners.log; \
@@ -91,7 +92,8 @@ check: test layout
 # Runs outside sign-off
 # ----------------------------------------------------------------------------
 # Each bench once at each crossing corner of sweeps/crossings.toml, both
-# ranges. The figures are printed a line per run and gate nothing.
+# ranges, then the high-range sweep at ss_cold and ff_hot with every winding
+# 10 % low and 10 % high. The figures are printed and gate nothing.
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_hot_rc_low,ff_cold_rc_high
 
 crossings: venv layout
@@ -101,7 +103,10 @@ crossings: venv layout
 	    --samples 0 -j $(CORES) --out build/crossings/$$bench > build/crossings/$$bench.log; \
 	  grep -E "^$$bench [a-z0-9_]+ high_range=" build/crossings/$$bench.log \
 	    || { cat build/crossings/$$bench.log; exit 1; }; \
-	done
+	done; \
+	$(SIGNOFF) sim signoff/ustra.toml sweep --corner ss_cold,ff_hot --at high_range=1 --at lscale=0.9,1.1 \
+	  --samples 0 -j $(CORES) --out build/crossings/spread > build/crossings/spread.log; \
+	$(REPORT) build/crossings/spread.log || { cat build/crossings/spread.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Transistor two-tone IMD3, outside sign-off
@@ -165,17 +170,20 @@ twotone: venv
 # Datasheet
 # ----------------------------------------------------------------------------
 # doc/datasheet.md and its plots in doc/datasheet, from the last whole run of
-# signoff/ustra.toml and the tables of make model. Every figure names the run
-# by the commit checked out now, so run this on the commit that was signed off.
+# signoff/ustra.toml. Every figure names the run by the commit checked out
+# now, so run this on the commit that was signed off. PDK_VERSION is the kit's
+# open_pdks release, and an empty one fails the target.
 
 DATASHEET_RUN := build/signoff/ustra
-MODEL_TABLES  := model/tables
 IMD3_CSV      := doc/imd3_transistors.csv
+PDK_INFO      := $(PDK_ROOT)/sky130A/.config/nodeinfo.json
+PDK_VERSION    = $(shell $(HOST_PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["build"]["open_pdks"])' $(PDK_INFO) 2>/dev/null)
 
 datasheet: venv
+	@test -n "$(PDK_VERSION)" || { echo "no open_pdks release in $(PDK_INFO)" >&2; exit 1; }
 	@commit=$$(git rev-parse --short HEAD) || exit 1; \
 	OPENBLAS_NUM_THREADS=1 PYTHONPATH=python $(PYTHON) -m ustra_datasheet \
-	  --signoff $(DATASHEET_RUN) --tables $(MODEL_TABLES) --imd3 $(IMD3_CSV) \
+	  --signoff $(DATASHEET_RUN) --imd3 $(IMD3_CSV) --pdk "$(PDK_VERSION)" \
 	  --out doc/datasheet.md --work build/datasheet \
 	  --run "signoff run signoff/ustra.toml, commit $$commit"
 

@@ -13,7 +13,7 @@ vvdd    vdd      0 {vdd}
 vvg     vg       0 {vg}
 vvtail  vtail    0 {vtail}
 vvcas   vcas     0 {vcas}
-vswitch load_off 0 0
+vswitch load_on  0 {vdd}
 vid_p   vdd      feed_p 0
 vid_n   vdd      feed_n 0
 rcoil_p feed_p   drv_p {rcoil}
@@ -21,7 +21,7 @@ rcoil_n feed_n   drv_n {rcoil}
 * the inputs only need a DC level
 rin_p   rfin_p   0 1g
 rin_n   rfin_n   0 1g
-xdut    rfin_p rfin_n drv_p drv_n vg vtail vcas load_off vdd 0 ustra_driver
+xdut    rfin_p rfin_n drv_p drv_n vg vtail vcas load_on vdd 0 ustra_driver
 
 * ---------------------------------------------------------------------------
 * Test currents, off at first
@@ -30,7 +30,8 @@ iterm   rfin_n rfin_p dc 0
 igate   0 xdut.g_p    dc 0
 icas    0 xdut.vcas_l dc 0
 idamp   0 xdut.cas_rc dc 0
-iload   0 xdut.sw_p   dc 0
+iload   0 xdut.load_p dc 0
+ikeep   xdut.sw_p 0   dc 0
 
 .control
 set num_threads=1
@@ -61,12 +62,18 @@ op
 let rdamp_ohm = v(xdut.cas_rc)/1m
 print rdamp_ohm
 
-* load resistor with its switch open
-let supply = v(vdd)
+* load resistor, its switch closed
 alter idamp dc = 0
-alter vswitch dc = $&supply
 alter iload dc = 100u
 op
-let rload_ohm = (v(xdut.sw_p) - v(drv_p))/100u
+let rload_ohm = (v(xdut.load_p) - v(xdut.sw_p))/100u
 print rload_ohm
+
+* keeper with the switch open, drawing 10 uA from its switch node
+alter iload dc = 0
+alter vswitch dc = 0
+alter ikeep dc = 10u
+op
+let rkeep_kohm = (v(vdd) - v(xdut.sw_p))/10u/1000
+print rkeep_kohm
 .endc

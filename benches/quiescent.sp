@@ -28,7 +28,7 @@ rload   rfout 0 50
 
 .tran 10n 7u uic
 .save i(vvdd) i(vvccd) i(vvss_aux) v(xdut.vg_drv) v(xdut.vtail) v(xdut.vcas_drv) v(xdut.vg_main)
-+ v(xdut.vcas_main) v(xdut.vg_aux) v(xdut.vcas_aux) v(xdut.load_off)
++ v(xdut.vcas_main) v(xdut.vg_aux) v(xdut.vcas_aux) v(xdut.load_on)
 + v(xdut.xdrv.d_p) v(xdut.xmain.d_p) v(xdut.xaux.d_p) v(xdut.xdrv.tail)
 
 .control
@@ -49,7 +49,7 @@ meas tran vg_main_v   find v(xdut.vg_main)   at=4u
 meas tran vcas_main_v find v(xdut.vcas_main) at=4u
 meas tran vg_aux_v    find v(xdut.vg_aux)    at=4u
 meas tran vcas_aux_v  find v(xdut.vcas_aux)  at=4u
-meas tran load_off_v  find v(xdut.load_off)  at=4u
+meas tran load_on_v   find v(xdut.load_on)   at=4u
 meas tran drv_cs_drain_v  find v(xdut.xdrv.d_p)  at=4u
 meas tran main_cs_drain_v find v(xdut.xmain.d_p) at=4u
 meas tran aux_cs_drain_v  find v(xdut.xaux.d_p)  at=4u

@@ -58,7 +58,7 @@ set pa_n       = xdut.pa_n
 set vg_drv     = xdut.vg_drv
 set vg_main    = xdut.vg_main
 set vtail      = xdut.vtail
-set load_off   = xdut.load_off
+set load_on    = xdut.load_on
 set drive_foot = xdut.xbias.drive_foot
 set tail_drain = xdut.xbias.xreplica.tail_drain
 set drv_g_p    = xdut.xdrv.g_p
@@ -79,6 +79,12 @@ set aux_g_n    = xdut.xaux.g_n
 set aux_d_p    = xdut.xaux.d_p
 set aux_d_n    = xdut.xaux.d_n
 set aux_vcas   = xdut.xaux.vcas_l
+set vcas_main  = xdut.vcas_main
+set vcas_drv   = xdut.vcas_drv
+set vcas_aux   = xdut.vcas_aux
+set foot_main  = xdut.xbias.cascode_main_source
+set foot_drv   = xdut.xbias.cascode_drive_source
+set foot_aux   = xdut.xbias.cascode_aux_source
 
 * gate, drain, source and bulk of every nfet_01v8
 set nfet_01v8 = ( $drv_g_p    $drv_d_p    $drv_tail   vss      )
@@ -94,17 +100,35 @@ set nfet_01v8 = ( $nfet_01v8  $vg_drv     $vtail      $tail_drain vss      )
 set nfet_01v8 = ( $nfet_01v8  $vtail      $tail_drain vss         vss      )
 
 * gate against drain and against source of the g5v0d10v5 cascodes and load
-* switches. The switch midpoint carries no label, so each switch is read
-* from its gate to its resistor side alone.
+* switches
 set g5v0d10v5 = ( $drv_vcas   $drv_p      $drv_vcas   $drv_d_p  )
 set g5v0d10v5 = ( $g5v0d10v5  $drv_vcas   $drv_n      $drv_vcas   $drv_d_n  )
 set g5v0d10v5 = ( $g5v0d10v5  $main_vcas  $pa_p       $main_vcas  $main_d_p )
 set g5v0d10v5 = ( $g5v0d10v5  $main_vcas  $pa_n       $main_vcas  $main_d_n )
 set g5v0d10v5 = ( $g5v0d10v5  $aux_vcas   $pa_p       $aux_vcas   $aux_d_p  )
 set g5v0d10v5 = ( $g5v0d10v5  $aux_vcas   $pa_n       $aux_vcas   $aux_d_n  )
-set g5v0d10v5 = ( $g5v0d10v5  $load_off   $drv_sw_p   $load_off   $drv_sw_n )
+set g5v0d10v5 = ( $g5v0d10v5  $load_on    $drv_sw_p   $load_on    $drv_sw_n )
+set g5v0d10v5 = ( $g5v0d10v5  $load_on    vss )
 
-foreach net $nfet_01v8 $g5v0d10v5
+* p side, then n side, of every diffusion junction in the RF path, each n+
+* net against the substrate of its own stage. The RF path holds no p+.
+set junction = ( vss        $drv_d_p    vss         $drv_d_n    vss      $drv_tail )
+set junction = ( $junction  vss         $drv_p      vss         $drv_n )
+set junction = ( $junction  vss         $main_d_p   vss         $main_d_n )
+set junction = ( $junction  vss         $pa_p       vss         $pa_n )
+set junction = ( $junction  vss_aux     $aux_d_p    vss_aux     $aux_d_n )
+set junction = ( $junction  vss_aux     $pa_p       vss_aux     $pa_n )
+set junction = ( $junction  vss         $vg_main    vss         $vg_drv     vss      $drive_foot )
+set junction = ( $junction  vss         $vtail      vss         $tail_drain )
+set junction = ( $junction  vss         $vcas_main  vss         $foot_main )
+set junction = ( $junction  vss         $vcas_drv   vss         $foot_drv )
+set junction = ( $junction  vss         $vcas_aux   vss         $foot_aux )
+set junction = ( $junction  vss         $drv_sw_p   vss         $drv_sw_n )
+* the sources on vss, at zero bias, so the figure reads 0 when every other
+* junction is reversed
+set junction = ( $junction  vss         vss )
+
+foreach net $nfet_01v8 $g5v0d10v5 $junction
   save $net
 end
 run
@@ -118,9 +142,6 @@ let i_driver = i(l.xdut.xcoils.lint_p) + i(l.xdut.xcoils.lint_n)
 let i_pa     = i(l.xdut.xcoils.lpri_p) + i(l.xdut.xcoils.lpri_n)
 let i_aux    = -i(vvss_aux)
 let i_bias   = i(vvdd) - i_driver - i_pa
-meas tran iaux_mean avg i_aux from=0
-let iaux_mean_ma = -1000*iaux_mean
-print iaux_mean_ma
 
 * ---------------------------------------------------------------------------
 * nfet_01v8 stress
@@ -160,6 +181,20 @@ while gate < $#g5v0d10v5
   let gate = gate + 2
 end
 print vmax_g5v0d10v5_v
+
+* ---------------------------------------------------------------------------
+* Junction forward bias
+* ---------------------------------------------------------------------------
+* largest p-side over n-side voltage of any listed junction over the sweep
+let vfwd_junction_v = vecmax(v($junction[1]) - v($junction[2]))
+let anode = 3
+while anode < $#junction
+  let cathode = anode + 1
+  let forward = vecmax(v($junction[$&anode]) - v($junction[$&cathode]))
+  let vfwd_junction_v = (vfwd_junction_v + forward + abs(vfwd_junction_v - forward))/2
+  let anode = anode + 2
+end
+print vfwd_junction_v
 
 set wr_singlescale
 set wr_vecnames

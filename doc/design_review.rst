@@ -102,8 +102,9 @@ unless it says otherwise.
      - The low-range driver cannot swing the main gates enough for 6 dBm at
        slow corners with a resistively loaded interstage.
      - serious
-     - Interstage load resistor switched out in the low range by pMOS
-       g5v0d10v5 switches, so a tail of about 1.1 mA still gives the swing.
+     - Interstage load resistor switched out in the low range, so a tail of
+       about 1.1 mA still gives the swing. The switches are nMOS g5v0d10v5
+       behind DC blocks since D4.
      - pae_6dbm_low at ss_hot and ss_cold.
    * - N2
      - The auxiliary stage can conduct in the low range, and no row sees it.

@@ -324,8 +324,9 @@ proc power_stage {cell vg vcas dc_block} {
 # ----------------------------------------------------------------------------
 # Rows from the bottom: vg_drv bridge, input row (DC block, termination and
 # its midpoint capacitor), vss bus, tail, common-source pair, cascode pair and
-# drv collectors, then the switched load and its midpoint capacitor. The
-# cascode-gate decoupling sits on the axis between the cascodes.
+# drv collectors, then the switched load: DC block, load resistor and nMOS
+# switch. The cascode-gate decoupling sits on the axis between the cascodes,
+# and each keeper runs up the outer side to its switch node.
 
 proc driver {} {
     load ustra_driver
@@ -335,7 +336,7 @@ proc driver {} {
     set in_y    18.7
     set lv_half [ring_half nfet_01v8 4]
     set cg_half [ring_half nfet_g5v0d10v5 12]
-    set sw_half [ring_half pfet_g5v0d10v5 10]
+    set sw_half [ring_half nfet_g5v0d10v5 10]
     set vss_y   [expr {$in_y + 16.0}]
     set tail_y  [expr {$vss_y + 2.5 + 0.8 + $lv_half}]
     set tail_bus [expr {$tail_y + $lv_half + 0.8}]
@@ -343,13 +344,17 @@ proc driver {} {
     set d_bus   [expr {$cs_y + $lv_half + 0.8}]
     set cg_y    [expr {$d_bus + 2.0 + 0.8 + $cg_half}]
     set drv_bus [expr {$cg_y + $cg_half + 1.0}]
-    set rl_y    [expr {$drv_bus + 2.5 + [resistor_end 0 1.61 1]}]
-    set sw_bus  [resistor_end $rl_y 1.61 1]
-    # the switches' n-well keeps 2 um from the load resistors' guard rings
-    set sw_y    [expr {$rl_y + 3.45 + 2.0 + $sw_half}]
-    set mid_bus [expr {$sw_y + $sw_half + 0.8}]
-    set cl_y    [expr {$mid_bus + 1.5 + 1.0 + 15.2}]
-    set top     [expr {$cl_y + 15.5}]
+    # the block's bottom-plate contact strip faces the drv collector
+    set block_y [expr {$drv_bus + 5.0 + 1.0 + 1.66 + 15.0}]
+    set load_l  1.80
+    set rl_y    [expr {$block_y + 15.0 + 2.5 + [resistor_end 0 $load_l 1]}]
+    set rl_low  [resistor_end $rl_y $load_l -1]
+    set sw_bus  [resistor_end $rl_y $load_l 1]
+    set sw_y    [expr {$rl_y + $load_l / 2.0 + 2.65 + 1.5 + $sw_half}]
+    set top     [expr {$sw_y + $sw_half + 1.0}]
+    set keep_l  45
+    set keep_y  [expr {$sw_bus - 1.0 - $keep_l / 2.0}]
+    set keep_low [resistor_end $keep_y $keep_l -1]
     set rcd_y   [expr {$cg_y - 2.0}]
     set rcas_y  [expr {$cg_y - 4.0}]
     set ccas_y  [expr {$rcd_y + 13.65}]
@@ -469,38 +474,46 @@ proc driver {} {
         rect via1 [expr {$edge + 0.3}] [expr {$vss_y + 0.3}] [expr {$edge + 1.2}] [expr {$vss_y + 2.2}]
         rect via1 [expr {$inner + 0.3}] [expr {$top + 0.2}] [expr {$inner + 1.2}] [expr {$top + 0.8}]
 
-        # switched load, resistor from drv and pMOS switch to the midpoint
-        poly_resistor xrl_$side -22 $rl_y 2.85 1.61
-        stack 1 3 -23 [expr {$drv_bus + 2.1}] -21 [expr {$drv_bus + 2.9}]
+        # DC block, bottom plate on the drv collector
+        mim xcl_$side -27.5 $block_y 30 90
+        rect metal3 [expr {$kx1 + 0.2}] [expr {$drv_bus + 4.0}] [expr {$kx2 - 0.2}] [expr {$block_y - 15.3}]
+
+        # top plate up to the load resistor, whose far end is the switch node
+        rect metal4 -23.5 [expr {$block_y + 10}] -20.5 [expr {$rl_low + 0.5}]
+        tag load_$side metal4 -22 [expr {$block_y + 15.5}]
+        poly_resistor xrl_$side -22 $rl_y 2.85 $load_l
+        stack 1 4 -23 [expr {$rl_low - 0.35}] -21 [expr {$rl_low + 0.35}]
         stack 1 2 -23 [expr {$sw_bus - 0.35}] -21 [expr {$sw_bus + 0.35}]
+
+        # nMOS switch, switch node down to the sw bus, sources up to the top rail
         set sw xsw_$side
-        set ring [mos sky130_fd_pr__pfet_g5v0d10v5 $sw -22 $sw_y 80 0.5 8 100 viagl 100]
+        set ring [mos sky130_fd_pr__nfet_g5v0d10v5 $sw -22 $sw_y 40 0.5 4 100 viagl 100]
         lassign $ring px1 py1 px2 py2
-        straps $sw 0 $sw_bus
-        straps $sw 1 [expr {$mid_bus + 0.75}]
+        straps $sw 1 $sw_bus
+        straps $sw 0 [expr {$top + 0.5}]
         rect metal2 [expr {$px1 + 0.4}] [expr {$sw_bus - 0.4}] [expr {$px2 - 0.4}] [expr {$sw_bus + 0.4}]
         tag sw_$side metal2 -22 $sw_bus
-        rect metal2 [expr {$px1 + 0.4}] $mid_bus 0 [expr {$mid_bus + 1.5}]
+        rect metal1 $inner [expr {$sw_y - 0.5}] [expr {$px1 + 0.1}] [expr {$sw_y + 0.5}]
 
-        # load_off gate bars meet on the axis, the well tie rises to vdd
-        gatebar $sw 1 [expr {$px1 + 0.4}] 0 0.32
-        gatebar $sw -1 [expr {$px1 + 0.4}] 0 0.32
-        rect metal1 [expr {$px1 - 2.8}] [expr {$py2 - 1.2}] [expr {$px1 + 0.1}] [expr {$py2 - 0.2}]
-        stack 1 5 [expr {$px1 - 2.6}] [expr {$py2 - 1.3}] [expr {$px1 - 1.4}] [expr {$py2 - 0.1}]
-        rect metal5 [expr {$px1 - 2.81}] [expr {$py2 - 1.51}] [expr {$px1 - 1.19}] [expr {$top + 3.5}]
+        # load_on gate bars meet on the axis
+        gatebar $sw 1 [expr {$px1 + 0.4}] 0
+        gatebar $sw -1 [expr {$px1 + 0.4}] 0
+
+        # keeper, sw end over to the sw bus on metal3, vdd end up on metal5
+        poly_resistor xrk_$side -50 $keep_y 0.35 $keep_l
+        stack 1 3 -50.2 [expr {$sw_bus - 0.3}] -49.8 [expr {$sw_bus + 0.3}]
+        set landing [expr {$px1 + 0.6}]
+        rect metal3 -50.26 [expr {$sw_bus - 0.36}] [expr {$landing + 0.66}] [expr {$sw_bus + 0.36}]
+        stack 2 3 $landing [expr {$sw_bus - 0.3}] [expr {$landing + 0.6}] [expr {$sw_bus + 0.3}]
+        stack 1 5 -50.6 [expr {$keep_low - 0.9}] -49.4 [expr {$keep_low + 0.3}]
+        rect metal5 -50.81 [expr {$keep_low - 1.11}] -49.19 [expr {$top + 3.5}]
     }
     set ::flip 1
     tag vg_drv metal2 -40 0.5 5
     tag vcas_l metal1 -13.5 [expr {$cg_y}]
     rect metal1 -13.7 [expr {[resistor_end $rcas_y 2.0 1] - 0.3}] -9 [expr {[resistor_end $rcas_y 2.0 1] + 0.3}]
-    tag load_off metal1 0 [expr {$sw_y - 5.0 - 0.32}] 8
-
-    # load midpoint capacitor, top plate to the midpoint bus
-    mim xcload 0 $cl_y 30 -90
-    rect metal4 -2 [expr {$mid_bus + 0.3}] 2 [expr {$cl_y - 14}]
-    stack 2 4 -1.5 [expr {$mid_bus + 0.4}] 1.5 [expr {$mid_bus + 1.1}]
-    stack 1 3 -12 [expr {$top + 0.2}] 12 [expr {$top + 0.8}]
-    rect metal5 -30 [expr {$top + 1.5}] 30 [expr {$top + 3.5}]
+    tag load_on metal1 0 [expr {$sw_y - 5.0 - 0.275}] 8
+    rect metal5 -52 [expr {$top + 1.5}] 52 [expr {$top + 3.5}]
     tag vdd metal5 0 [expr {$top + 2.5}] 9
 }
 

@@ -9,8 +9,8 @@
 
 .subckt ustra rfin_p rfin_n rfout range vdd vccd vss vss_aux lscale=1
 
-xbias   vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_off ustra_bias
-xdrv    rfin_p rfin_n drv_p drv_n vg_drv vtail vcas_drv load_off vdd vss ustra_driver
+xbias   vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_on ustra_bias
+xdrv    rfin_p rfin_n drv_p drv_n vg_drv vtail vcas_drv load_on vdd vss ustra_driver
 xmain   drv_p drv_n pa_p pa_n vg_main vcas_main vss ustra_main
 xaux    drv_p drv_n pa_p pa_n vg_aux vcas_aux vss_aux ustra_aux
 xcoils  drv_p drv_n pa_p pa_n rfout vdd vss ustra_coils lscale={lscale}

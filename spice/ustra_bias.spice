@@ -4,7 +4,7 @@
 
 * vccd is not used inside. RANGE only drives a thick-oxide gate, so no
 * vccd-side logic is needed.
-.subckt ustra_bias vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_off
+.subckt ustra_bias vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_on
 
 * ----------------------------------------------------------------------------
 * Range level shifter
@@ -19,8 +19,8 @@ XMhigh_pull_down high_range shift_out  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 
 XMlow_pull_up    low_range  high_range vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 XMlow_pull_down  low_range  high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
 * own inverter for the driver load switches
-XMload_pull_up   load_off   high_range vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XMload_pull_down load_off   high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XMload_pull_up   load_on    low_range  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMload_pull_down load_on    low_range  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Reference
@@ -67,11 +67,11 @@ XMmain_high    main_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d1
 * 1.4 mA tail in the low range. It copies the peaked cascode reference, which
 * rises far less at ff and 3.6 V than mirror_main, so the grounded aux gates
 * stay off at ff_hot while ss_hot still swings the main gates to 6 dBm.
-XMtail_low     vtail       mirror_cascode vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=57.5  l=2 nf=4  ad=8.34    as=9.75    pd=59.1     ps=69.2
+XMtail_low     vtail       mirror_cascode vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=69.0  l=2 nf=4  ad=8.34    as=9.75    pd=59.1     ps=69.2
 * rest of the 5 mA tail
 XMtail_high    tail_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=68.35 l=1 nf=12 ad=9.9107 as=11.5625 pd=71.83 ps=83.8017
 * driver finger current, 1.5 times a tail finger's
-XMdrive_low    vg_drv      mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=28.9 l=1 nf=5 ad=5.0286 as=5.0286 pd=36.42 ps=36.42
+XMdrive_low    vg_drv      mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=34.7 l=1 nf=6 ad=5.0286 as=5.0286 pd=36.42 ps=36.42
 * same at 5 mA
 XMdrive_high   drive_boost mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=102.5 l=1 nf=18 ad=14.8625 as=16.5139 pd=107.72 ps=119.6889
 * range switches, low drop at full current
@@ -106,7 +106,7 @@ Xreplica vss vg_main vtail vg_drv drive_foot vcas_main cascode_main_source
 * the +5 dBm input swing must stay 0.2 V under the 1.8 V rating at ff_hot.
 XRfoot_high drive_foot foot_low vss sky130_fd_pr__res_high_po w=2.85 l=12.5
 * tail node near 0.22 V at 1.1 mA
-XRfoot_low  foot_low   vss      vss sky130_fd_pr__res_high_po w=2.85 l=44.10
+XRfoot_low  foot_low   vss      vss sky130_fd_pr__res_high_po w=2.85 l=34.7
 * well below 2 kohm when on
 XMfoot_switch foot_low high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
@@ -143,8 +143,8 @@ XMaux_connect vg_main high_range aux_top vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=
 * later at ss_cold, for IMD3 at 6 dBm, and early enough at ff_cold to hold the
 * gain up to P1dB. A plain tap low enough for ss_cold cut P1dB to 11 dBm at
 * ff_cold.
-XRaux_upper aux_top vg_aux      vss sky130_fd_pr__res_high_po w=1.41 l=41.7
-XRaux_lower vg_aux  ladder_foot vss sky130_fd_pr__res_high_po w=1.41 l=50.5
+XRaux_upper aux_top vg_aux      vss sky130_fd_pr__res_high_po w=1.41 l=36.0
+XRaux_lower vg_aux  ladder_foot vss sky130_fd_pr__res_high_po w=1.41 l=56.2
 * about 20 uA, a copy of XMfoot_main
 XMladder_foot ladder_foot mirror_cascode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=41.45 ps=49.74
 XRladder_foot ladder_foot vss            vss sky130_fd_pr__res_high_po w=2.85 l=48

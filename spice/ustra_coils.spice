@@ -2,17 +2,17 @@
 * ustra_coils.spice  Interstage coil and combining transformer, lumped
 * ============================================================================
 * Magic extracts no inductance, so these windings stay lumped and outside the
-* drawn core. Each winding has a series loss for a Q of 10 at 2.44 GHz.
-* lint tunes the power-stage gates and driver drains to 2.44 GHz on the
-* extracted capacitance of the drawn leaves. The low-range interstage is the
-* coil alone, with a loaded Q near 7, so 4.12 nH tuned on the schematic's
-* estimates left pae_6dbm_low at 5.8 % on the extraction at tt. lpri and
-* lsec were set in the high-range drive sweep at tt for P1dB and PAE, with
-* the drain capacitance tuning the primary. csec_w gives 1.64 pF, which
-* resonates lsec at 2.44 GHz.
+* drawn core. Each winding, measured at its own ends as it is used, has a Q
+* of 10 at 2.44 GHz: the centre-tapped halves carry wL(1+k)/Q each, since
+* their coupling puts 2L(1+k) between the ends but only two halves of loss.
+* lint puts the interstage resonance about 2 % under 2.44 GHz on the
+* extracted capacitance of the drawn leaves, so that windings 10 % low and
+* 10 % high detune it about equally. lpri, lsec and csec_w give each drain
+* about 103 ohm in parallel at tt with the drain capacitance tuning it, and
+* the least transformer loss that load allows. csec_w gives about 1.2 pF.
 
 .subckt ustra_coils drv_p drv_n pa_p pa_n rfout vdd vss
-+ lint=3.7n kint=0.6 lpri=1.8n kpri=0.6 lsec=2.6n ksec=0.716 csec_w=28.6 lscale=1
++ lint=3.8n kint=0.6 lpri=1.68n kpri=0.6 lsec=3.1n ksec=0.716 csec_w=24.2 lscale=1
 
 * series loss of a winding for a Q of 10 at 2.44 GHz, per henry
 .param wq={2*3.14159265*2.44e9/10}

@@ -2,7 +2,7 @@
 * ustra_driver.spice  Differential cascode driver with tail source
 * ============================================================================
 
-.subckt ustra_driver rfin_p rfin_n drv_p drv_n vg_drv vtail vcas_drv load_off vdd vss
+.subckt ustra_driver rfin_p rfin_n drv_p drv_n vg_drv vtail vcas_drv load_on vdd vss
 
 * ---------------------------------------------------------------------------
 * Split input termination
@@ -52,14 +52,26 @@ xrcd2   cas_rc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 * ---------------------------------------------------------------------------
 * Switched interstage load
 * ---------------------------------------------------------------------------
-* Halves of the parallel load go to a decoupled midpoint through pMOS switches.
-* The low range opens them, so the coil alone loads the pair and a small tail
-* still swings the power-stage gates. Switch sources sit at vdd, so only a
-* pMOS with its gate at vss turns on there.
-xrl_p   drv_p sw_p vss sky130_fd_pr__res_high_po w=2.85 l=1.61
-xrl_n   drv_n sw_n vss sky130_fd_pr__res_high_po w=2.85 l=1.61
-xsw_p   sw_p load_off load_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.16 ps=106.5
-xsw_n   sw_n load_off load_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=85.16 ps=106.5
-xcload  load_mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Each half is a DC block, the load resistor and an nMOS switch to vss. The
+* low range opens the switches, so the coil alone loads the pair and a small
+* tail still swings the power-stage gates. The drains swing about vdd, so no
+* diffusion is DC-coupled to them. The block comes first, bottom plate on the
+* drain, so that in the low range its plate parasitic loads the drain
+* directly instead of through the resistor.
+xcl_p   load_p drv_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcl_n   load_n drv_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrl_p   load_p sw_p vss sky130_fd_pr__res_high_po w=2.85 l=1.80
+xrl_n   load_n sw_n vss sky130_fd_pr__res_high_po w=2.85 l=1.80
+* The load current through the on resistance takes the switch node below
+* vss in the high range, so the switch is wide enough to hold that dip
+* near 0.15 V at +5 dBm. The resistor is longer by the on resistance that
+* this saves, so that each half still loads its drain with about 400 ohm.
+xsw_p   sw_p load_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xsw_n   sw_n load_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* Keepers hold an open switch's drain at vdd, so that the swing it takes
+* from the drain through the block stays above vss and within the gate
+* rating. About 46 kohm, 72 uA a side while the switch is on.
+xrk_p   sw_p vdd vss sky130_fd_pr__res_high_po w=0.35 l=45
+xrk_n   sw_n vdd vss sky130_fd_pr__res_high_po w=0.35 l=45
 
 .ends ustra_driver

@@ -119,6 +119,7 @@ def test_figures_of_compressing_sweep(compressing):
         "psat_dbm":          15.7,
         "pae_6dbm_pct":      pae[0] + reach * (pae[1] - pae[0]),
         "i_main_6dbm_ma":    1e3 * (IBLK[0] + reach * (IBLK[1] - IBLK[0])),
+        "i_main_peak_ma":    1e3 * max(IBLK),
     }
     assert set(values) == set(expected)
     for name, value in expected.items():
@@ -130,6 +131,15 @@ def test_figures_of_compressing_sweep(compressing):
     for row, pdc_w, pae_pct in zip(table[1:], pdc, pae):
         assert float(row[3]) == pytest.approx(1e3 * pdc_w, rel=1e-5)
         assert float(row[4]) == pytest.approx(pae_pct, rel=2e-4)
+
+
+@pytest.mark.parametrize("block", [[0.010, 0.045, 0.030], [0.030, 0.045, 0.010], [-0.002, -0.001, -0.003]])
+def test_peak_block_current_in_either_order(tmp_path, block):
+    path = tmp_path / "sweep.txt"
+    path.write_text(wrdata_text(sweep_columns(PIN, GAIN, IDD, ICCD, block)))
+    result = run_sweep(path, "--block", "main=i(vblk)")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["i_main_peak_ma"] == pytest.approx(1e3 * max(block), rel=2e-4, abs=1e-6)
 
 
 def test_notes_for_missing_figures(tmp_path):

@@ -14,7 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from ustra_measure.amam import Point  # noqa: E402
 from ustra_model import table as tables  # noqa: E402
-from ustra_model.icarus import SOURCES, Model, build, simulate  # noqa: E402
+from ustra_model.check import compare, off_grid, wrap_degrees  # noqa: E402
+from ustra_model.icarus import SOURCES, Model, Reading, build, simulate  # noqa: E402
+from ustra_model.points import against_table, parse_arguments  # noqa: E402
 
 POINTS = [Point(-20.0, 20.0, 10.0, 15.0, 0.01),
           Point(-10.0, 21.0, 12.0, 20.0, 0.01),
@@ -150,6 +152,96 @@ def test_missing_table_stops_icarus(tmp_path):
 def test_bad_table_refused_by_reader(tmp_path, text, message):
     with pytest.raises(ValueError, match=message):
         tables.read(write_text(tmp_path, text))
+
+
+# ----------------------------------------------------------------------------
+# Model against a CW transistor run
+# ----------------------------------------------------------------------------
+
+def cw_reading(pav, pout, phase):
+    return Reading(pav, pout, 0.02, 1e-5, phase, None)
+
+
+@pytest.mark.parametrize("angle, wrapped", [
+    (0.0, 0.0), (180.0, 180.0), (-180.0, 180.0), (190.0, -170.0), (-190.0, 170.0),
+    (540.0, 180.0), (-725.0, -5.0),
+])
+def test_wrap_degrees(angle, wrapped):
+    assert wrap_degrees(angle) == pytest.approx(wrapped, abs=1e-9)
+
+
+def test_comparison_known_answer(model):
+    transistor = Point(-9.0, 20.25, -12.5, 22.0, 0.01)
+    result = compare(transistor, model.cw(-9.0))
+    # the table gives 20.6 dB and 13.8 degrees at -9 dBm
+    assert result.pout_transistor_dbm == pytest.approx(11.25, abs=1e-9)
+    assert result.pout_model_dbm == pytest.approx(11.6, abs=1e-4)
+    assert result.error_db == pytest.approx(0.35, abs=1e-4)
+    assert result.phase_error_deg == pytest.approx(26.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("model_phase, transistor_phase", [(179.0, -179.0), (-179.0, 179.0)])
+def test_phase_error_across_180_degrees(model_phase, transistor_phase):
+    transistor = Point(-10.0, 20.0, transistor_phase, 20.0, 0.01)
+    result = compare(transistor, cw_reading(-10.0, 10.5, model_phase))
+    assert result.phase_error_deg == pytest.approx(2.0, abs=1e-9)
+    assert result.error_db == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("model_pout, transistor_gain", [(10.3, 20.0), (10.0, 20.3)])
+def test_output_error_is_a_magnitude(model_pout, transistor_gain):
+    result = compare(Point(-10.0, transistor_gain, 0.0, 20.0, 0.01), cw_reading(-10.0, model_pout, 0.0))
+    assert result.error_db == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("transistor, reading, message", [
+    (Point(-10.0, 20.0, 5.0, 20.0, 0.01), cw_reading(-9.5, 10.0, 5.0), "model ran at"),
+    (Point(-10.0, 20.0, 5.0, 20.0, 0.01), cw_reading(-10.0, 10.0, None), "model phase has no value"),
+    (Point(-10.0, math.nan, 5.0, 20.0, 0.01), cw_reading(-10.0, 10.0, 5.0), "transistor gain is not finite"),
+    (Point(-10.0, 20.0, 5.0, 20.0, 0.01), cw_reading(-10.0, math.inf, 5.0), "model output is not finite"),
+    (Point("x", 20.0, 5.0, 20.0, 0.01), cw_reading(-10.0, 10.0, 5.0), "transistor drive is not a number"),
+])
+def test_bad_comparison_fails(transistor, reading, message):
+    with pytest.raises(ValueError, match=message):
+        compare(transistor, reading)
+
+
+@pytest.mark.parametrize("drive, moved", [
+    (-19.0, -19.0),            # midway between points
+    (-8.6, -8.6),              # outside the clearance
+    (-8.449, -8.5),
+    (-7.8, -7.5),
+    (-6.0, -5.5),              # on a point, moved up
+    (-20.0, -19.5),            # first point
+    (6.0, 6.5),                # last point
+    (-20.3, -20.5),            # just below the grid
+    (-25.0, -25.0),            # far below the grid
+    (9.0, 9.0),                # far above the grid
+])
+def test_off_grid(drive, moved):
+    assert off_grid(drive, -20.0, 2.0, 14, 0.5) == pytest.approx(moved, abs=1e-12)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((math.nan, -20.0, 2.0, 14, 0.5), "drive is not finite"),
+    ((-10.0, -20.0, 0.0, 14, 0.5), "is empty"),
+    ((-10.0, -20.0, 2.0, 0, 0.5), "is empty"),
+    ((-10.0, -20.0, 2.0, 14, 1.0), "half a step"),
+])
+def test_off_grid_refuses(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        off_grid(*arguments)
+
+
+def test_points_refuse_a_drive_off_the_table(tmp_path):
+    table = tables.Table("high", "tt", 3.3, 1.8, POINTS)
+    with pytest.raises(ValueError, match="-15 dBm is not a point"):
+        against_table(tmp_path, tmp_path, table, [-20.0, -15.0], 24, 8)
+
+
+def test_points_refuse_garbled_drives():
+    with pytest.raises(SystemExit):
+        parse_arguments(["--run", "build", "--pav=-20,x"])
 
 
 # ----------------------------------------------------------------------------

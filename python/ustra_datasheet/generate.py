@@ -3,10 +3,12 @@
 # ============================================================================
 
 import argparse
-import math
+import csv
 import os
+import re
 import sys
-from dataclasses import dataclass
+import tomllib
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -14,235 +16,237 @@ import numpy as np
 from ustra_model import table as tables
 from ustra_model.icarus import Model
 
-from . import inputs, plots, sheet
+from . import plots, sheet
 
-ROOT     = Path(__file__).resolve().parents[2]
-CONFIG   = ROOT / "signoff" / "ustra.toml"
-TOP      = ROOT / "spice" / "ustra.spice"
-BONDWIRE = ROOT / "benches" / "bench_package.spice"
-LAYOUT   = ROOT / "doc" / "layout_core.png"
-IMD3_ROW = "imd3_high"
-RANGES   = (("high", 1), ("low", 0))
-GRID_DB  = 0.25   # model drive step of the AM-AM plot
+ROOT    = Path(__file__).resolve().parents[2]
+CONFIG  = ROOT / "signoff" / "ustra.toml"
+TOP     = ROOT / "spice" / "ustra.spice"
+PACKAGE = ROOT / "benches" / "bench_package.spice"
+LAYOUT  = ROOT / "doc" / "layout_core.png"
+GRID_DB = 0.25   # model drive step of the AM-AM plot
+SCALE   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+SPANS   = {frozenset({1.0}): "high range", frozenset({0.0}): "low range", frozenset({0.0, 1.0}): "both ranges"}
 
-
-@dataclass(frozen=True)
-class Curve:
-    pav_dbm:       list
-    gain_db:       list
-    phase_deg:     list
-    points:        list
-    check_pav_dbm: float
-    check_gain_db: float
+Value = namedtuple("Value", "row where corner changes sample value")
 
 
-def describe(views):
-    distinct = list(dict.fromkeys(views.values()))
-    if len(distinct) == 1:
-        return distinct[0]
-    return "; ".join(f"{view} at {', '.join(corner for corner in views if views[corner] == view)}"
-                     for view in distinct)
+# ----------------------------------------------------------------------------
+# Sign-off run
+# ----------------------------------------------------------------------------
+
+def read_config():
+    own = tomllib.loads(CONFIG.read_text())
+    included = tomllib.loads((ROOT / own["include"]).read_text())
+    drawn = {cell["name"] for cell in own.get("cell", []) if "layout" in cell}
+    return included["corner"], included["spec"] + own.get("spec", []), drawn
+
+
+def read_values(path):
+    values = []
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            words = entry["where"].split()
+            changes = dict(word.split("=", 1) for word in words if "=" in word)
+            sample = words[-1] if "sample" in words else None
+            values.append(Value(entry["row"], entry["where"], words[0], changes, sample, float(entry["value"])))
+    return values
+
+
+def read_status(path):
+    # table.md below its header and rule, keyed by the row's words
+    lines = [line.strip("|").split(" | ") for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    return {cells[0].strip(): cells[-1].strip() for cells in lines[2:]}
+
+
+def run_folder(run, bench, where):
+    # signoff names a run folder after its where, every other character made _
+    return run / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
+
+
+def folder_view(folder, drawn):
+    text = (folder / "cells.spice").read_text()
+    held = set(re.findall(r"^\.subckt\s+(\S+)", text, re.M)) & drawn
+    extracted = set(re.findall(r"^\* (\S+), extracted by ", text, re.M)) & held
+    if held and extracted == held:
+        return "extracted core"
+    return f"schematic with {', '.join(sorted(extracted))} extracted" if extracted else "schematic"
 
 
 # ----------------------------------------------------------------------------
 # Electrical characteristics
 # ----------------------------------------------------------------------------
 
-def characteristics(config, values, status, run):
-    names = {row.name for row in config.rows}
-    unknown = sorted({value.row for value in values} - names)
-    if unknown:
-        raise ValueError(f"values.csv holds row {unknown[0]}, which no configuration file defines: "
-                         "run signoff again")
-    labels = {row.label for row in config.rows}
-    stale = [label for label in status if label not in labels]
-    if stale:
-        raise ValueError(f"table.md holds the row {stale[0]!r}, which no configuration file defines: "
-                         "run signoff again")
+def range_of(row, values):
+    setting = row.get("at", {}).get("high_range", [])
+    found = {float(value.changes["high_range"]) for value in values if "high_range" in value.changes} if values \
+        else {float(number) for number in (setting if isinstance(setting, list) else [setting])}
+    return SPANS.get(frozenset(found), "")
 
-    typical = inputs.typical_corner(config)
-    cache = {}
+
+def coverage(values, corners):
+    names = [corner for corner in corners if any(value.corner == corner for value in values)]
+    names += sorted({value.corner for value in values} - set(corners))
+    parts = ["every corner" if names == corners else ", ".join(names)]
+    samples = {(value.corner, value.sample) for value in values if value.sample is not None}
+    parts += [f"{len(samples)} mismatch samples"] if samples else []
+    settings = sorted({name for value in values for name in value.changes} - {"high_range"})
+    return parts + [f"{name} {' and '.join(sorted({value.changes.get(name, '') for value in values}))}"
+                    for name in settings]
+
+
+def characteristics(run, corners, rows, values, status, drawn):
+    stray = sorted({value.row for value in values} - {row["name"] for row in rows})
+    if stray:
+        raise ValueError(f"values.csv holds rows that {CONFIG.name} does not define ({', '.join(stray)}), "
+                         "so the run is not of this checkout")
+
     lines = []
-    for row in config.rows:
-        found = [value for value in values if value.row == row.name]
-        if found and row.label not in status:
-            raise ValueError(f"values.csv holds values of {row.name}, which table.md does not list")
-        views = {inputs.value_view(run, row, value, config.drawn, cache) for value in found}
-        lines.append(sheet.Line(row.label, sheet.limit_text(row),
-                                inputs.summarize(found, typical) if found else None, row.unit,
-                                [view for view in inputs.VIEWS if view in views] + sorted(views - set(inputs.VIEWS)),
-                                row.stretch, status.get(row.label, "not in this run")))
-    return lines
+    for row in rows:
+        found = [value for value in values if value.row == row["name"]]
+        group, parameter, condition = sheet.PARAMETERS.get(row["figure"], ("Other", row["name"], ""))
+        span = range_of(row, found)
+        if group == "range":
+            group = span.capitalize() or "Other"
+        parts = [span, *condition.split(", ")]
+        if found:
+            bench = row["figure"].split(".")[0]
+            views = " and ".join(sorted({folder_view(run_folder(run, bench, value.where), drawn) for value in found}))
+            parts += [f"model fitted on the {views}" if bench == "model" else views,
+                      *coverage(found, [corner["name"] for corner in corners])]
+        # signoff says "on the schematic" whenever the coils are in the bench
+        result = status.get(row.get("about") or row["name"], "not run").replace(" on the schematic", "")
+        lines.append(sheet.Line(row["figure"], group, parameter, ", ".join(dict.fromkeys(filter(None, parts))), row.get("min"),
+                                row.get("max"), [value.value for value in found],
+                                [value.value for value in found if value.corner == "tt"], row.get("unit", ""), result))
+
+    # by group, then as the parameter table lists them, then as configured
+    order = [*sheet.PARAMETERS, None]
+    return sorted(lines, key=lambda line: (sheet.GROUPS.index(line.group),
+                                           order.index(line.figure if line.figure in order else None)))
 
 
 # ----------------------------------------------------------------------------
-# Drive sweeps
+# Plots
 # ----------------------------------------------------------------------------
 
-def sweeps(run, config, high_range):
-    steps, views = {}, {}
-    for corner in config.corners:
-        folder = inputs.sweep_folder(run, corner.name, high_range)
-        steps[corner.name] = inputs.read_steps(folder / "post.log")
-        views[corner.name] = inputs.folder_view(folder, config.drawn)
-    return steps, views
-
-
-# ----------------------------------------------------------------------------
-# Model against the transistors
-# ----------------------------------------------------------------------------
-# The model's phase comes wrapped from cmath.phase, while the fitted points
-# are unwrapped from step to step. The curve is unwrapped and moved by whole
-# turns onto the first point.
-
-def model_curve(table_path, work, points, check_pav_dbm, check_pout_dbm):
-    model = Model(table_path, work)
-    first, last = model.table.points[0].pin_dbm, model.table.points[-1].pin_dbm
-    grid = np.linspace(first, last, round((last - first) / GRID_DB) + 1)
-    readings = [model.cw(float(pav)) for pav in grid]
-    gain = [reading.pout_dbm - reading.pav_dbm for reading in readings]
-    phase = np.degrees(np.unwrap(np.radians([reading.phase_deg for reading in readings])))
-    if not all(map(math.isfinite, [*gain, *phase])):
-        raise ValueError(f"the model of {table_path} gives a non-finite gain or phase")
-    phase += 360.0 * round((points[0].phase_deg - phase[0]) / 360.0)
-    return Curve(list(grid), gain, list(phase), points, check_pav_dbm, check_pout_dbm - check_pav_dbm)
-
-
-def model_corners(run, config, tables_folder, work):
-    curves, views = {}, {}
-    for corner in config.corners:
-        folder = Path(run) / "spec" / "model" / corner.name
-        if not folder.is_dir():
-            continue
-        log_path = folder / "command.log"
-        log = inputs.read_model_log(log_path)
-        table_path = Path(tables_folder) / f"high_{corner.name}.tbl"
-        if not table_path.is_file():
-            raise FileNotFoundError(f"{table_path} is missing (make model writes it)")
-        table = tables.read(table_path)
-        if (table.range_name, table.corner) != ("high", corner.name):
-            raise ValueError(f"{table_path} is of range {table.range_name} at {table.corner}, "
-                             f"not high at {corner.name}")
-        inputs.check_table(table, log.points, table_path, log_path)
-        check_pav = inputs.model_figure(log, "ip1db_dbm", log_path)
-        check_pout = inputs.model_figure(log, "pout_cw_dbm", log_path)
-        curves[corner.name] = model_curve(table_path, Path(work) / "icarus" / corner.name, log.points,
-                                          check_pav, check_pout)
-        views[corner.name] = inputs.folder_view(folder, config.drawn)
-    if not curves:
-        raise FileNotFoundError(f"{Path(run) / 'spec' / 'model'} holds the model bench of no corner")
-    return curves, views
-
-
-# ----------------------------------------------------------------------------
-# IMD3 and ports
-# ----------------------------------------------------------------------------
-
-def imd3_rows(config, values, transistors_path):
-    if IMD3_ROW not in {row.name for row in config.rows}:
-        raise ValueError(f"no configuration file defines the row {IMD3_ROW}")
-    corners = [corner.name for corner in config.corners]
-    transistors = inputs.read_transistor_imd3(transistors_path, corners)
-    rows = []
+def sweeps(run, corners, high_range, drawn):
+    steps, views = {}, set()
     for corner in corners:
-        found = [value.value for value in values if value.row == IMD3_ROW and value.where.corner == corner]
-        if len(found) > 1:
-            raise ValueError(f"values.csv holds {len(found)} values of {IMD3_ROW} at {corner}")
-        rows.append(sheet.Imd3(corner, found[0] if found else None, transistors[corner]))
-    return rows
+        folder = run_folder(run, "sweep", f"{corner['name']} high_range={high_range}")
+        if folder.is_dir():
+            lines = [line.split()[1:] for line in (folder / "post.log").read_text().splitlines()
+                     if line.startswith("step:")]
+            steps[corner["name"]] = np.array(lines[1:], dtype=float)   # pin pout gain pdc pae
+            views.add(folder_view(folder, drawn))
+    if not steps:
+        raise FileNotFoundError(f"{run / 'spec' / 'sweep'} holds no sweep at high_range={high_range}")
+    return steps, " and ".join(sorted(views))
+
+
+def model_curves(run, corners, drawn, work):
+    # The model's phase comes wrapped and the fit points unwrapped, so each
+    # curve is unwrapped and moved by whole turns onto its first point. The
+    # high-range run folder has a range in its name once a model row sets one.
+    curves, views = {}, set()
+    for corner in (corner["name"] for corner in corners):
+        found = [run_folder(run, "model", where) for where in (corner, f"{corner} high_range=1")]
+        folder = next((folder for folder in found if (folder / f"high_{corner}.tbl").is_file()), None)
+        if folder is None:
+            continue
+        points = tables.read(folder / f"high_{corner}.tbl").points
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "command.log").read_text(), re.M))
+        model = Model(folder / f"high_{corner}.tbl", work / corner)
+        grid = np.arange(points[0].pin_dbm, points[-1].pin_dbm + GRID_DB / 2, GRID_DB)
+        readings = [model.cw(float(pav)) for pav in grid]
+        phase = np.degrees(np.unwrap(np.radians([reading.phase_deg for reading in readings])))
+        phase += 360.0 * round((points[0].phase_deg - phase[0]) / 360.0)
+        drive = float(figures["ip1db_dbm"])
+        curves[corner] = plots.Curve(grid, [reading.pout_dbm - reading.pav_dbm for reading in readings], phase,
+                                     points, (drive, float(figures["pout_cw_dbm"]) - drive))
+        views.add(folder_view(folder, drawn))
+    if not curves:
+        raise FileNotFoundError(f"{run / 'spec' / 'model'} holds the model bench of no corner")
+    return curves, " and ".join(sorted(views))
+
+
+# ----------------------------------------------------------------------------
+# Other sources
+# ----------------------------------------------------------------------------
+
+def package():
+    found = re.findall(r"^([lr])\S*\s+\S+\s+\S+\s+([-+.\de]+)(meg|[fpnumk])?\s*$", PACKAGE.read_text(), re.M | re.I)
+    values = {kind.lower(): float(value) * SCALE.get(scale.lower(), 1.0) for kind, value, scale in found}
+    return values["l"], values["r"]
 
 
 def ports():
-    names = inputs.read_ports(TOP, "ustra")
-    unknown = [name for name in names if name not in sheet.PORTS]
-    missing = [name for name in sheet.PORTS if name not in names]
-    if unknown or missing:
-        raise ValueError(f"{TOP}: the ports of ustra differ from the datasheet's "
-                         f"(new: {', '.join(unknown) or 'none'}, gone: {', '.join(missing) or 'none'})")
-    return names
+    words = re.search(r"^\.subckt ustra (.*)$", re.sub(r"\n\+", " ", TOP.read_text()), re.M)[1].split()
+    return [[f"`{word}`", *sheet.PORTS[word]] for word in words if "=" not in word]
+
+
+def imd3(corners, values, path):
+    with open(path, newline="") as handle:
+        transistors = {entry["corner"]: entry for entry in csv.DictReader(handle)}
+    model = {value.corner: value.value for value in values if value.row == "imd3_high"}
+    return [(corner["name"], model.get(corner["name"]), transistors[corner["name"]]) for corner in corners]
 
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-def parse_arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m ustra_datasheet",
-                                     description="Write the Ustra datasheet and its plots from a sign-off run "
-                                                 "and the model tables.")
-    parser.add_argument("--run", required=True,
-                        help="the run named on every figure (signoff run signoff/ustra.toml, commit ...)")
-    parser.add_argument("--signoff", default="build/signoff/ustra", help="sign-off run folder")
-    parser.add_argument("--tables", default="model/tables", help="folder of the model tables")
-    parser.add_argument("--imd3", default="doc/imd3_transistors.csv", help="transistor two-tone IMD3 per corner")
-    parser.add_argument("--out", default="doc/datasheet.md", help="datasheet; its plots go to a folder beside it")
-    parser.add_argument("--work", default="build/datasheet", help="work folder of the model runs")
-    arguments = parser.parse_args(argv)
-    if not arguments.run.strip():
-        parser.error("--run must name the run")
-    return arguments
-
-
 def generate(arguments):
-    run = Path(arguments.signoff)
-    out = Path(arguments.out)
-    plot_folder = out.parent / out.stem
-    label = arguments.run.strip()
+    run, out, label = Path(arguments.signoff), Path(arguments.out), arguments.run
+    folder = out.parent / out.stem
 
-    # inputs, all read before anything is written
-    config = inputs.read_config(CONFIG, ROOT)
-    values = inputs.read_values(run / "spec" / "values.csv")
-    status = inputs.read_status(run / "spec" / "table.md")
-    report = inputs.read_report(run / "report.json")
-    inputs.check_report(report, values, run / "report.json")
-    lines = characteristics(config, values, status, run)
-    swept = {name: sweeps(run, config, high_range) for name, high_range in RANGES}
-    imd3 = imd3_rows(config, values, arguments.imd3)
-    names = ports()
-    bondwire = inputs.read_bondwire(BONDWIRE)
+    # every input read before anything is written
+    corners, rows, drawn = read_config()
+    values = read_values(run / "spec" / "values.csv")
+    lines = characteristics(run, corners, rows, values, read_status(run / "spec" / "table.md"), drawn)
+    swept = {name: sweeps(run, corners, high_range, drawn) for name, high_range in (("high", 1), ("low", 0))}
+    curves, model_view = model_curves(run, corners, drawn, Path(arguments.work))
+    names, bondwire, compared = ports(), package(), imd3(corners, values, arguments.imd3)
     if not LAYOUT.is_file():
         raise FileNotFoundError(f"{LAYOUT} is missing")
-    curves, model_views = model_corners(run, config, arguments.tables, arguments.work)
 
-    # plots
-    plot_folder.mkdir(parents=True, exist_ok=True)
-    sweep_plots = []
-    for name, _ in RANGES:
-        steps, views = swept[name]
-        path = plot_folder / f"sweep_{name}.png"
-        title = f"Ustra drive sweep at 2.44 GHz, {name} range"
-        footer = f"From {label}. Transistors, {describe(views)}."
-        plots.sweep(path, title, footer, steps, label)
-        sweep_plots.append(sheet.Plot(title, os.path.relpath(path, out.parent),
-                                      f"Output power, transducer gain and PAE against available input power at "
-                                      f"2.44 GHz, {name} range, at every corner. Sweep testbench on the "
-                                      f"{describe(views)}, from {label}."))
-    path = plot_folder / "amam_high.png"
-    title = "Ustra AM-AM and AM-PM, high range"
-    footer = f"From {label} and the model tables. Model lines, transistor points on the {describe(model_views)}."
-    plots.amam(path, title, footer, curves, label)
-    amam_plot = sheet.Plot(title, os.path.relpath(path, out.parent),
-                           "Transducer gain and output phase against available input power, high range. Lines "
-                           "are the model run from the tables, circles the transistor points that the tables "
-                           f"were fitted on ({describe(model_views)}), and stars the CW transistor check at the "
-                           f"P1dB drive. Corners {', '.join(curves)}, from {label}.")
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = []
+    for name, (steps, view) in swept.items():
+        path = folder / f"sweep_{name}.png"
+        plots.sweep(path, f"Ustra drive sweep at 2.44 GHz, {name} range", f"From {label}, {view}.", steps)
+        figures.append((path, f"Output power, transducer gain and PAE against available input power at 2.44 GHz, "
+                              f"{name} range, at {', '.join(steps)}. Sweep testbench on the {view}, from {label}."))
+    path = folder / "amam_high.png"
+    plots.amam(path, "Ustra AM-AM and AM-PM, high range", "Lines model, circles fit points, stars CW check at P1dB.\n"
+                                                            f"From {label}, model fitted on the {model_view}.", curves)
+    figures.append((path, "Transducer gain and output phase against available input power, high range. Lines are "
+                          "the model run from the tables of the model bench, circles the transistor points that the "
+                          f"tables were fitted on ({model_view}), and stars the CW transistor check at the P1dB "
+                          f"drive. Corners {', '.join(curves)}, from {label}."))
 
-    # datasheet, replaced whole
-    text = sheet.datasheet(names, config.corners, bondwire, lines, label, report["verdict"], sweep_plots,
-                           [amam_plot], os.path.relpath(LAYOUT, out.parent), imd3)
-    temporary = out.with_name(out.name + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(out)
-    return [out, *(plot_folder / Path(plot.path).name for plot in [*sweep_plots, amam_plot])]
+    out.write_text(sheet.datasheet(names, corners, bondwire, arguments.pdk, lines, label,
+                                   [(path.relative_to(out.parent), caption) for path, caption in figures],
+                                   os.path.relpath(LAYOUT, out.parent.resolve()), compared))
+    return [out, *(path for path, _ in figures)]
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m ustra_datasheet",
+                                     description="Write the Ustra datasheet and its plots from a sign-off run.")
+    parser.add_argument("--run", required=True, help="the run named on every figure")
+    parser.add_argument("--pdk", required=True, help="open_pdks release of the kit, for example 1.0.493")
+    parser.add_argument("--signoff", default="build/signoff/ustra", help="sign-off run folder")
+    parser.add_argument("--imd3", default="doc/imd3_transistors.csv", help="transistor two-tone IMD3 per corner")
+    parser.add_argument("--out", default="doc/datasheet.md", help="datasheet, its plots go to a folder beside it")
+    parser.add_argument("--work", default="build/datasheet", help="work folder of the model runs")
+    arguments = parser.parse_args(argv)
+    if not re.fullmatch(r"\d+(\.\d+)+", arguments.pdk):
+        parser.error(f"--pdk {arguments.pdk!r} is not an open_pdks release")
+
     try:
         written = generate(arguments)
-    except (OSError, ValueError, RuntimeError) as error:
-        print(f"ustra_datasheet: error: {error}", file=sys.stderr)
+    except (OSError, KeyError, ValueError, RuntimeError) as error:
+        print(f"ustra_datasheet: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    for path in written:
-        print(f"wrote {path}")
+    print("\n".join(f"wrote {path}" for path in written))
     return 0

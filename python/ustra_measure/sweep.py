@@ -192,6 +192,7 @@ def report(steps, blocks):
     for name in blocks:
         currents = [step.block_ma[name] for step in steps]
         figures.append((f"i_{name}_6dbm_ma", value_at_output(pout, currents, TARGET_DBM), no_target))
+        figures.append((f"i_{name}_peak_ma", max(currents), None))
 
     for name, value, reason in figures:
         lines.append(f"note: {name} has no value, {reason}" if value is None else f"{name} = {number(value)}")
@@ -220,7 +221,8 @@ def parse_arguments(argv):
     parser.add_argument("--vdd", required=True, type=float, help="vdd supply (V)")
     parser.add_argument("--vccd", required=True, type=float, help="vccd supply (V)")
     parser.add_argument("--block", action="append", default=[], type=block_argument,
-                        metavar="NAME=COLUMN", help="report the current of COLUMN as i_NAME_6dbm_ma")
+                        metavar="NAME=COLUMN",
+                        help="report the current of COLUMN at 6 dBm (i_NAME_6dbm_ma) and its largest step mean (i_NAME_peak_ma)")
     arguments = parser.parse_args(argv)
 
     for name in ("freq", "cycles", "rl"):

@@ -16,7 +16,7 @@ and driver bias are lowered for short links.
  rfin_p/n ── term + CS + cascode ── drv_p/n ── L_int ──┬── DC block ── CS + cascode ──┬── pa_p/n ── T_comb ── C_s ── rfout
              tail, switched load              (ct vdd) └── DC block ── CS + cascode ──┘  (ct vdd)             (50 ohm)
                                                           ustra_aux (class C, vss_aux)
-                  ▲ vg_drv vtail vcas_drv load_off    ▲ vg_main vcas_main   ▲ vg_aux vcas_aux
+                  ▲ vg_drv vtail vcas_drv load_on     ▲ vg_main vcas_main   ▲ vg_aux vcas_aux
                   └───────────── ustra_bias (ustra_replica, references, RANGE level shifter) ── range
                                                       ustra_supply (vdd decoupling, 87 pF)
 ```
