@@ -44,7 +44,7 @@ REPORT  := awk -v figures='$(FIGURES)' ' \
       split(items[i], pair, "="); printf "%-19s %-20s %s\n", corner, pair[1], pair[2]; shown++ } } \
   END { if (void || !shown) { print "no figures: see the run log above" > "/dev/stderr"; exit 1 } }'
 
-.PHONY: venv typical corners test check crossings imd3 layout core model twotone datasheet clean
+.PHONY: venv typical corners test check crossings interstage imd3 layout core model twotone datasheet clean
 
 venv: $(VENV)/.ready
 
@@ -109,6 +109,23 @@ crossings: venv layout
 	$(REPORT) build/crossings/spread.log || { cat build/crossings/spread.log; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Interstage admittance, outside sign-off
+# ----------------------------------------------------------------------------
+# Per-side admittance at the driver drains and the main gates, and of each
+# block alone, with the interstage resonance, at the five corners in the
+# extracted and the schematic view.
+
+interstage: venv layout
+	@mkdir -p build/interstage; \
+	for view in extracted schematic; do \
+	  flag=$$(test $$view = schematic && echo --schematic); \
+	  $(SIGNOFF) sim sweeps/ustra_sweeps.toml interstage_ac --corner tt,$(CORNERS) --at high_range=$(HIGH_RANGE) \
+	    $$flag -j $(CORES) --out build/interstage/$$view > build/interstage/$$view.log; \
+	  echo; echo "$$view:"; grep "^interstage_ac " build/interstage/$$view.log \
+	    || { cat build/interstage/$$view.log; exit 1; }; \
+	done
+
+# ----------------------------------------------------------------------------
 # Transistor two-tone IMD3, outside sign-off
 # ----------------------------------------------------------------------------
 # IMD3 at 6 dBm total output at the five corners, high range, on the extracted
@@ -147,7 +164,7 @@ core: venv
 # ----------------------------------------------------------------------------
 # The model bench of signoff/ustra.toml at the five corners in both ranges, on
 # the extracted core. Each run's table goes to model/tables, and each run
-# prints its figures. A run takes about 5 minutes.
+# prints its figures. A run takes 2 to 3 minutes on one core.
 
 MODEL_CORNERS := tt,$(CORNERS)
 POUT          ?= 6

@@ -31,6 +31,11 @@ ipri    pri_n pri_p dc 0 ac 1
 xsec    nc_sec_a nc_sec_b nc_sec_c nc_sec_d sec_out vdd 0 ustra_coils lscale={lscale} ksec=0
 isec    0 sec_out dc 0 ac 1
 
+* DC paths for the outputs that reach ground only through the series MIM
+rdc_int nc_int_out 0 1g
+rdc_pri nc_pri_out 0 1g
+rdc_sec sec_out    0 1g
+
 .ac lin 1 2.44e9 2.44e9
 
 .control

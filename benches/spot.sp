@@ -18,6 +18,8 @@
 vvdd    vdd     0 {vdd}
 vvccd   vccd    0 {vccd}
 vrange  range   0 {high_range*vccd}
+* the auxiliary stage's own ground return, to read its current alone
+vvss_aux vss_aux 0 0
 
 * ---------------------------------------------------------------------------
 * Drive schedule
@@ -31,11 +33,11 @@ xbalun  se rfin_p rfin_n bench_balun
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-xdut    rfin_p rfin_n rfout range vdd vccd 0 0 ustra lscale={lscale}
+xdut    rfin_p rfin_n rfout range vdd vccd 0 vss_aux ustra lscale={lscale}
 rload   rfout 0 50
 
 .tran 2p {nsteps*tstep} 0 4p
-.save v(rfout) v(pav) i(vvdd) i(vvccd)
+.save v(rfout) v(pav) i(vvdd) i(vvccd) i(vvss_aux)
 .save i(l.xdut.xcoils.lint_p) i(l.xdut.xcoils.lint_n) i(l.xdut.xcoils.lpri_p) i(l.xdut.xcoils.lpri_n)
 
 .control
@@ -45,10 +47,11 @@ run
 * block currents, drawn from vdd as negative like i(vvdd)
 let i_driver = i(l.xdut.xcoils.lint_p) + i(l.xdut.xcoils.lint_n)
 let i_pa     = i(l.xdut.xcoils.lpri_p) + i(l.xdut.xcoils.lpri_n)
+let i_aux    = -i(vvss_aux)
 let i_bias   = i(vvdd) - i_driver - i_pa
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata spot.dat v(rfout) v(pav) i(vvdd) i(vvccd) i_driver i_pa i_bias
+wrdata spot.dat v(rfout) v(pav) i(vvdd) i(vvccd) i_driver i_pa i_aux i_bias
 .endc

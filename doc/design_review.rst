@@ -12,7 +12,8 @@ The plan was reviewed before any circuit work, and a second set of cases was
 read from the plan and the specification later (N1 and N2). N3 was found in
 simulation while the first transistor-level cut was brought up. The first
 cut itself was then reviewed against the drawn core it must become (C1 to
-C7). Each finding is listed with
+C7), and the drawn and extracted core with its model and datasheet (D1 to
+D7). Each finding is listed with
 the case that fails, its severity, what was changed and the row or run that
 covers it. A run named here is a ``signoff run signoff/ustra.toml`` row in CI
 unless it says otherwise.
@@ -70,13 +71,10 @@ unless it says otherwise.
        floor.
      - moderate
      - Primary and secondary were set in the high-range drive sweep at tt.
-       The coils alone load each drain with 54 ohm in parallel at tt (51 ohm
-       at ss_hot, 58 ohm at ff_cold), below the 80 to 85 ohm of the plan,
-       with 2.3 pF of drain capacitance tuning the primary. The lower load
-       trades current for a higher Psat, and PAE at P1dB stays above 30 %.
-     - coils_load bench (prints r_drain_ohm) and own row coil_loss (0.87 dB
-       against the 1.2 dB budget); op1db_high at ss_hot on the extracted
-       core.
+       The coils bench misread the load as 54 ohm; each drain in fact saw
+       about 108 ohm, and sees 103 ohm since D1 (see D2).
+     - coils_load bench (prints r_drain_ohm) and own row coil_loss (at most
+       1.2 dB); op1db_high at ss_hot on the extracted core.
    * - R7
      - Common-mode resonance of the centre-tapped windings is invisible to K
        through the ideal balun.
@@ -112,8 +110,8 @@ unless it says otherwise.
      - Auxiliary gate bias tied to vss in the low range, cascode gate lowered
        to about 1.2 V, and the low-range tail set so its bounded swing keeps
        the grounded gates below the ff threshold.
-     - Own row aux_off_low (sweep bench, mean auxiliary current over the whole
-       low-range sweep, at most 0.1 mA) at every corner, and own row
+     - Own row aux_off_low (sweep bench, largest auxiliary step current of
+       the low-range sweep since D7, at most 0.1 mA) at every corner, and own row
        aux_idle_low (quiescent bench), which catches the planted fault
        aux_bias_short.
    * - N3
@@ -205,6 +203,93 @@ unless it says otherwise.
        bias.
      - ``make imd3`` (transistor two-tone bench, recorded in the record of
        the transistor two-tone runs); imd3_high from the model in CI.
+   * - D1
+     - Each half of a centre-tapped winding carried wL/10 while the halves
+       were coupled at 0.6, so the interstage coil and the primary had a
+       differential Q of 16, not 10 (11.3 + j181.5 ohm at 2.44 GHz).
+     - serious
+     - Each half carries wL(1+k)/10. The transformer loss rose from 0.87 to
+       1.17 dB, the gain at ss_hot fell from 18.75 to 16.90 dB, the P1dB at
+       ss_cold from 14.89 to 13.77 dBm and the low-range PAE at 6 dBm at
+       ss_hot to 4.2 %. The secondary was retuned (3.1 nH, 1.2 pF), the
+       low-range tail raised 20 %, the interstage coil re-centred (D3) and
+       the auxiliary tap raised for ff_cold. Design-failure notes on the
+       coils at a Q of 16 and on the ff_cold gain droop.
+     - Own rows q_interstage, q_primary and q_secondary (coils bench, 9.9 to
+       10.1) and coil_loss; every row of ustra.toml on the extraction.
+   * - D2
+     - The coils bench took a quarter of the differential impedance as the
+       per-drain load and printed 54 ohm where each drain saw 108 ohm.
+     - moderate
+     - The bench prints half the differential impedance. Each drain now sees
+       103 ohm in parallel at tt (94 ohm at ss, 115 ohm at ff, with the MIM
+       corner), tuned by 1.08 pF, against the plan's 80 to 85 ohm: 26.4 +
+       j45.0 ohm at tt, and 100 ohm with 1.08 pF by hand from the ideal
+       windings and a 1.2 pF capacitor. The higher load keeps the low-range
+       PAE, the tightest row, and costs Psat. At ss_hot the sweep saturates
+       at about 16.8 dBm, which with 1.11 dB of transformer loss and 94 ohm
+       means an effective knee near 0.6 V, under the 0.95 V budgeted, so
+       P1dB there is set by the drive and the auxiliary turn-on, not by the
+       knee.
+     - coils bench (r_drain_ohm, c_tune_ff), checked by hand once at tt;
+       op1db_high at ss_hot.
+   * - D3
+     - The low range worked only on the extraction, and an integrated coil
+       is known to about 10 %, which moves the interstage resonance by about
+       5 %.
+     - serious
+     - The interstage admittance bench shows that extraction adds about
+       180 fF a side, so on the schematic the interstage resonated at
+       2.79 GHz instead of 2.41 GHz. The coil is now centred about 2 % under
+       2.44 GHz, so that windings 10 % low or high detune it about equally,
+       and the low-range tail was raised 20 %. Design-failure note on the
+       low-range interstage against the coils' spread.
+     - Own rows pae_6dbm_low_coil_low and pae_6dbm_low_coil_high (spot
+       bench, every winding 10 % low or high, every corner);
+       ``make interstage`` in both views; the high-range sweep with every
+       winding 10 % low and high at ss_cold and ff_hot in ``make
+       crossings``, recorded in the record of the crossing corners.
+   * - D4
+     - The pMOS load switches of the driver, open in the low range, let
+       their drains follow the driver drains above vdd and forward-biased
+       them against their n-well by up to 0.45 V.
+     - serious
+     - Each load half is a MIM block, the resistor and an nMOS g5v0d10v5
+       switch to vss, with a keeper to vdd that holds the open switch's
+       drain at vdd. No diffusion is DC-coupled to the driver drains.
+       Design-failure note on the load switch junctions.
+     - Own rows vfwd_junction_high and vfwd_junction_low (sweep bench, every
+       junction of the drawn devices and the switches at most 0.3 V forward,
+       every corner); the driver_keeper row of core.toml.
+   * - D5
+     - bias_taps_swapped cannot be caught, because the main and auxiliary
+       stages differ only in their net names.
+     - moderate
+     - bias_taps_swapped stays in as a listed miss. A slip that LVS cannot
+       see is planted: the upper resistor of the auxiliary ladder written at
+       w = 2.85 instead of 1.41.
+     - Planted fault aux_ladder_width, aimed at imd3_high.
+   * - D6
+     - model_error only tested the table's interpolation, and the low-range
+       model read 0.2 to 1.0 dB below settled transistor runs at small
+       signal, because the first steps of the fit sweep had not settled.
+     - moderate
+     - The fit sweep has a lead-in step and 10 cycles a step. Separate CW
+       transistor runs off the fit grid check the model at 6 dB below the
+       P1dB drive in the high range, and at -19 dBm and near 6 dBm output in
+       the low range, with the phase error printed beside each. A slower
+       bias drift of about 70 ns is still unsettled and costs up to about
+       0.3 dB at small signal in the low range (record of the
+       complex-envelope model).
+     - Own rows model_error_backoff, model_error_small_low and
+       model_error_6dbm_low at every corner.
+   * - D7
+     - aux_off_low averaged the auxiliary current over all 19 steps, which
+       diluted conduction at the top step up to 19 times.
+     - minor
+     - The row takes the largest mean over the measured cycles of one step
+       (i_aux_peak_ma of the sweep measurement).
+     - aux_off_low and aux_off_low_mismatch.
 
 2 Changes since the plan
 ------------------------
@@ -289,3 +374,30 @@ listed below. They have not had a review of their own.
        (1165 uA against 10 uA at tt on the extracted core), so the slip is
        caught by a circuit row; the entry aimed at imd3_high stays a listed
        miss.
+
+The repairs of D1 to D7 changed the design in the ways listed below. They
+have not had a review of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Reason
+   * - Winding loss wL(1+k)/10 on each half; interstage 3.8 nH, primary
+       halves 1.68 nH, secondary 3.1 nH with a 24.2 um MIM
+     - D1, D2 and D3: a Q of 10 on each winding, about 103 ohm per drain at
+       tt, and the interstage resonance about 2 % under 2.44 GHz.
+   * - Driver load halves: MIM block, resistor, nMOS g5v0d10v5 switch to
+       vss, keeper to vdd; the switch gate is load_on
+     - D4: no diffusion DC-coupled to the driver drains.
+   * - Low-range tail, driver finger feed and foot resistor scaled by 1.2
+       (about 1.7 mA of tail at tt)
+     - D1 and D3: the low range reaches 6 dBm at ss_hot with every winding
+       10 % low.
+   * - Auxiliary ladder tap 0.61 instead of 0.55
+     - D1: the gain droop at ff_cold stays 0.33 dB inside the compression
+       criterion.
+   * - Model fit sweep with a lead-in step and 10 cycles a step, and
+       off-grid CW checks
+     - D6.

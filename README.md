@@ -131,7 +131,8 @@ from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, which `make check` prints.
 
 Run the main job, the high-range drive sweep at the typical corner on the
-extracted core, which prints the step table and the figures:
+extracted core, which prints the step table and the figures. Like every
+target that simulates the drawn core, it draws the core first:
 
     make typical RANGE=high
 
@@ -147,11 +148,12 @@ The other targets are listed below.
 | `make corners RANGE=low` | The drive sweep at the four outer corners, each figure named with its corner |
 | `make layout` | Draws the core into build/layout |
 | `make core` | Draws the core, runs drc, lvs, pex and the block rows of `signoff/core.toml`, then a short sweep at tt on the extraction |
-| `make crossings` | Each bench once at the crossing corners of `sweeps/crossings.toml`, outside sign-off |
+| `make crossings` | Each bench once at the crossing corners of `sweeps/crossings.toml`, then the high-range sweep at ss_cold and ff_hot with every winding 10 % low and 10 % high, outside sign-off |
+| `make interstage RANGE=low` | Admittance at the driver drains and the main gates, and of each block alone, with the interstage resonance, at the five corners in the extracted and the schematic view |
 | `make imd3` | Transistor two-tone IMD3 against output power at the five corners, outside sign-off |
 | `make model` | Fits the model at the five corners in both ranges on the extracted core, writes model/tables and prints each run's figures |
 | `make twotone POUT=6` | Drives the model with two tones 5 MHz apart at POUT dBm total output and prints IMD3 (high range and tt unless `RANGE=` and `CORNER=` say otherwise) |
-| `make datasheet` | Builds doc/datasheet.md and its plots from the last whole run of `signoff run signoff/ustra.toml` and model/tables |
+| `make datasheet` | Builds doc/datasheet.md and its plots from the last whole run of `signoff run signoff/ustra.toml` and the transistor IMD3 record |
 
 The model (`model/ustra_model.sv`) is a real-number SystemVerilog block with
 the complex envelopes of the source and of the load voltage as its ports and
