@@ -54,7 +54,7 @@ def test_coverage_and_range():
     spread = [value("ss_hot high_range=0 lscale=0.9", 1.0), value("ss_hot high_range=0 lscale=1.1", 1.0)]
     assert generate.coverage(everywhere, CORNERS) == ["every corner"]
     assert generate.coverage(samples, CORNERS) == ["tt", "8 mismatch samples"]
-    assert generate.coverage(spread, CORNERS) == ["ss_hot", "lscale 0.9 and 1.1"]
+    assert generate.coverage(spread, CORNERS) == ["ss_hot", "windings scaled by 0.9 and 1.1"]
     assert generate.range_of({}, everywhere + samples) == "both ranges"
     assert generate.range_of({"at": {"high_range": 0}}, []) == "low range"
 
@@ -97,5 +97,16 @@ def test_pdk_release_is_required(tmp_path, run, pdk):
 
 def test_missing_sweep_fails(tmp_path, run):
     shutil.rmtree(run / "spec" / "sweep" / "tt_high_range_0")
+    assert main(tmp_path, run) == 1
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+@pytest.mark.parametrize("text", [None, "r_drain_ohm = 1.0437e+02\n", "r_drain_ohm = x\nc_tune_ff = 1.1e+03\n"])
+def test_missing_or_garbled_drain_load_fails(tmp_path, run, text):
+    log = run / "spec" / "coils_load" / "tt" / "run.log"
+    if text is None:
+        log.unlink()
+    else:
+        log.write_text(text)
     assert main(tmp_path, run) == 1
     assert not (tmp_path / "datasheet.md").exists()

@@ -90,7 +90,8 @@ def coverage(values, corners):
     samples = {(value.corner, value.sample) for value in values if value.sample is not None}
     parts += [f"{len(samples)} mismatch samples"] if samples else []
     settings = sorted({name for value in values for name in value.changes} - {"high_range"})
-    return parts + [f"{name} {' and '.join(sorted({value.changes.get(name, '') for value in values}))}"
+    words = {"lscale": "windings scaled by", "pav_first": "first drive (dBm)", "nsteps": "drive steps"}
+    return parts + [f"{words.get(name, name)} {' and '.join(sorted({value.changes.get(name, '') for value in values}))}"
                     for name in settings]
 
 
@@ -179,6 +180,21 @@ def package():
     return values["l"], values["r"]
 
 
+def drain_load(run, corners):
+    # per-drain parallel load and tuning capacitance that the coils bench printed
+    loads = {}
+    for corner in corners:
+        folder = run_folder(run, "coils_load", corner["name"])
+        if corner["name"] != "tt" and not folder.is_dir():
+            continue
+        log = (folder / "run.log").read_text()
+        found = [re.search(rf"^{name} = ([-+.\de]+)$", log, re.M) for name in ("r_drain_ohm", "c_tune_ff")]
+        if not all(found):
+            raise ValueError(f"the coils bench at {corner['name']} printed no r_drain_ohm or c_tune_ff")
+        loads[corner["name"]] = tuple(float(match[1]) for match in found)
+    return loads
+
+
 def ports():
     words = re.search(r"^\.subckt ustra (.*)$", re.sub(r"\n\+", " ", TOP.read_text()), re.M)[1].split()
     return [[f"`{word}`", *sheet.PORTS[word]] for word in words if "=" not in word]
@@ -206,6 +222,7 @@ def generate(arguments):
     swept = {name: sweeps(run, corners, high_range, drawn) for name, high_range in (("high", 1), ("low", 0))}
     curves, model_view = model_curves(run, corners, drawn, Path(arguments.work))
     names, bondwire, compared = ports(), package(), imd3(corners, values, arguments.imd3)
+    loads = drain_load(run, corners)
     if not LAYOUT.is_file():
         raise FileNotFoundError(f"{LAYOUT} is missing")
 
@@ -224,7 +241,7 @@ def generate(arguments):
                           f"tables were fitted on ({model_view}), and stars the CW transistor check at the P1dB "
                           f"drive. Corners {', '.join(curves)}, from {label}."))
 
-    out.write_text(sheet.datasheet(names, corners, bondwire, arguments.pdk, lines, label,
+    out.write_text(sheet.datasheet(names, corners, bondwire, loads, arguments.pdk, lines, label,
                                    [(path.relative_to(out.parent), caption) for path, caption in figures],
                                    os.path.relpath(LAYOUT, out.parent.resolve()), compared))
     return [out, *(path for path, _ in figures)]

@@ -28,7 +28,7 @@ The top-level subcircuit `ustra` has the following ports, in the order of its SP
 
 The auxiliary stage returns its source current through vss_aux, so that a testbench can read that current alone.
 If vss_aux and vss are bonded apart, the two grounds bounce against each other and the high range oscillates in
-common mode.
+common mode. With vccd absent the range input reads low, which selects the low range.
 
 ## 3 Conditions
 
@@ -96,12 +96,18 @@ PARAMETERS = {
     "cm_kick.cm_decay_db":       ("Stability",  "Common-mode ringing decay",    "10 ns after a drain kick, with package"),
     "quiescent.iq_ma":           ("Bias",       "Quiescent current",            "vdd, no drive"),
     "quiescent.iaux_idle_ua":    ("Bias",       "Auxiliary stage idle current", "no drive"),
-    "sweep.iaux_mean_ma":        ("Bias",       "Auxiliary stage current",      "mean over the drive sweep"),
+    "spot.pae_6dbm_pct":         ("range",      "PAE at 6 dBm output",          "spot sweep"),
+    "sweep.i_aux_peak_ma":       ("Bias",       "Auxiliary stage current",      "largest mean over one drive step"),
+    "spot.i_aux_peak_ma":        ("Bias",       "Auxiliary stage current",      "largest mean over one step, spot sweep"),
     "quiescent.settle_mv":       ("Bias",       "Bias settling error",          "1 us after a 1 us supply ramp"),
     "quiescent.range_settle_mv": ("Bias",       "Bias settling error",          "1 us after range changes"),
     "sweep.vmax_nfet_v":         ("Stress",     "nfet_01v8 voltage",            "any two terminals, whole drive sweep"),
     "sweep.vmax_g5v0d10v5_v":    ("Stress",     "g5v0d10v5 gate voltage",       "to drain or source, whole drive sweep"),
+    "sweep.vfwd_junction_v":     ("Stress",     "Junction forward voltage",     "any diffusion of the drawn devices, whole drive sweep"),
     "model.error_db":            ("Model",      "Output power error",           "high range, CW transistor run at P1dB"),
+    "model.error_backoff_db":    ("Model",      "Output power error",           "high range, CW transistor run 6 dB below the P1dB drive"),
+    "model.error_small_db":      ("Model",      "Output power error",           "low range, CW transistor run at -19 dBm"),
+    "model.error_6dbm_db":       ("Model",      "Output power error",           "low range, CW transistor run near 6 dBm output"),
     "model.imd3_dbc":            ("Model",      "IMD3",                         "high range, 6 dBm out, tones 5 MHz apart"),
     "model.pae_backoff_pct":     ("Model",      "PAE 6 dB below P1dB",          "high range"),
     "coils_load.loss_db":        ("Coils",      "Transformer loss",             "coils alone, 2.44 GHz into 50 ohm"),
@@ -154,7 +160,7 @@ def figures(line):
 # Document
 # ----------------------------------------------------------------------------
 
-def datasheet(ports, corners, package, pdk, lines, run, plots, layout, imd3):
+def datasheet(ports, corners, package, loads, pdk, lines, run, plots, layout, imd3):
     def span(key, form):
         found = [corner[key] if key in corner else corner["params"][key] for corner in corners]
         return f"{form(min(found))} to {form(max(found))}"
@@ -167,6 +173,10 @@ def datasheet(ports, corners, package, pdk, lines, run, plots, layout, imd3):
                   ["Source", "50 ohm, through the bench balun to 100 ohm differential"],
                   ["Package", f"{number(package[0] * 1e9)} nH and {number(package[1])} ohm in series with "
                               "each of vdd and vss, in the stability and common-mode testbenches"],
+                  ["Drain load", f"{number(loads['tt'][0])} ohm in parallel per drain at tt "
+                                 f"({number(min(load[0] for load in loads.values()))} to "
+                                 f"{number(max(load[0] for load in loads.values()))} ohm over the corners), tuned by "
+                                 f"{number(loads['tt'][1] / 1000)} pF of drain capacitance, coils alone"],
                   ["PDK", f"SKY130 (sky130A), open_pdks {pdk}"]]
     corner_rows = [[corner["name"], corner["process"], volts(corner["vdd"]), volts(corner["params"]["vccd"]),
                     number(corner["temp"]), corner.get("res", "typ"), corner.get("cap", "typ")] for corner in corners]

@@ -55,71 +55,42 @@ drive referred to the die ground and the supply and load on the board.
 
 ## 4 Results
 
-The table below is copied from `spec/table.md` of the whole
-`signoff run signoff/ustra.toml` that `.ci/run` made on a fresh clone of
-this tree at commit 4166bc6 on 2026-12-22, which ended in `SIGNOFF OPEN`
-(the whole `.ci/run` took 15.0 minutes on 8 cores with nothing else
-running).
-Every row was met. In every bench row the driver, the main and auxiliary
-stages and the replica are simulated from their extracted layout
-(capacitance only), and the coils, the bias generator and the vdd decoupling
-from the schematic. signoff calls such a figure "met on the schematic"
-because part of the circuit stays schematic. The model rows come from the
-SystemVerilog model, fitted in the same run to the extracted core at each
-corner. The transformer-loss row simulates the coils alone. The rows
-cm_decay, aux_off_low, aux_idle_low, bias_settle, range_settle, the two
-g5v0d10v5 gate rows, the two mismatch rows and coil_loss are the project's
-own.
+The table below gives the binding rows of the specification with their
+worst corner, from the whole `signoff run signoff/ustra.toml` that `.ci/run`
+made on a fresh clone of this tree at commit 1eeaae4 on 2026-12-22 (the
+whole `.ci/run` took 22.9 minutes on 8 cores with nothing else running).
+Every row of the configuration was met. In every bench row the driver, the
+main and auxiliary stages and the replica are simulated from their
+extracted layout (capacitance only), and the coils, the bias generator and
+the vdd decoupling from the schematic, so signoff calls each figure "met on
+the schematic". The model rows come from the SystemVerilog model, fitted in
+the same run to the extracted core at each corner. Each winding of the
+coils has the specified Q of 10. Every other row, with Min, Typ and Max and
+its conditions, is in the [datasheet](doc/datasheet.md).
 
-In the same run the planted faults aux_bias_short (caught by aux_idle_low),
-main_bias_on_aux (caught by imd3_high from the model) and
-bias_taps_swapped_low_range (the gate biases exchanged, caught by
-aux_idle_low in the low range) were caught. The same exchange aimed at
-imd3_high, bias_taps_swapped, was not caught, because the main and
-auxiliary stages are the same circuit and in the high range exchanging
-their gate biases only exchanges their names; it is the one open item of
-the run and stands in `signoff/pending` as a listed miss. `signoff run
-signoff/core.toml` ended in `SIGNOFF PASS` (drc, lvs and pex of the four
-drawn leaves, their block rows, and the planted layout fault
-dc_block_quarter caught by lvs). The datasheet, doc/datasheet.md, is
-generated from this run.
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| High-range transducer gain, extracted core | at least 16 dB | 16.94 dB | ss_hot high_range=1 | 0.94 dB |
+| High-range output P1dB, extracted core | at least 13 dBm | 14.69 dBm | ss_cold high_range=1 | 1.69 dB |
+| High-range PAE at P1dB, extracted core | at least 12 % | 30.61 % | ss_cold high_range=1 | 18.6 points |
+| Low-range PAE at 6 dBm output | at least 8 % | 9.095 % | ff_hot high_range=0 | 1.1 points |
+| High-range quiescent current, typical, 10 samples | at most 45 mA | 15.63 mA | tt high_range=1 sample 7 | 29.4 mA |
+| Rollett K, high range, 0.5 to 8 GHz | at least 1 | 8268 | ff_cold high_range=1 | 8267 |
+| Magnitude of delta, high range, 0.5 to 8 GHz | at most 1 | 0.1279 | ss_hot high_range=1 | 0.872 |
+| Rollett K, low range, 0.5 to 8 GHz | at least 1 | 5627 | ff_cold high_range=0 | 5626 |
+| Magnitude of delta, low range, 0.5 to 8 GHz | at most 1 | 0.1214 | ss_hot high_range=0 | 0.879 |
+| High-range IMD3 at 6 dBm output, model | at most -25 dBc | -30.2 dBc | ff_cold | 5.2 dB |
+| Model against the extracted core at the P1dB drive | at most 0.5 dB | 0.06744 dB | ff_cold | 0.433 dB |
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Output power at -10 dBm available input, high range, from supply ramp, transistors, typical | at least 6 | 10.484 | dBm | tt | 10.484 | 10.484 | met on the schematic |
-| Output power at -10 dBm available input, high range, from supply ramp, transistors | at least 6 | 8.5992 | dBm | ss_hot | 8.5992 | 13.49 | met on the schematic |
-| High-range transducer gain at 2.44 GHz, extracted core | at least 16 | 18.747 | dB | ss_hot high_range=1 | 18.747 | 24.401 | met on the schematic |
-| High-range output P1dB, extracted core | at least 13 | 14.888 | dBm | ss_cold high_range=1 | 14.888 | 17.314 | met on the schematic |
-| High-range PAE at P1dB, extracted core | at least 12 | 30.996 | % | ff_cold high_range=1 | 30.996 | 35.178 | met on the schematic |
-| Largest voltage across any two nfet_01v8 terminals in the high-range drive sweep | at most 1.8 | 1.5791 | V | ff_hot high_range=1 | 1.4915 | 1.5791 | met on the schematic |
-| Low-range PAE at 6 dBm output, transistors | at least 8 | 9.6558 | % | ff_hot high_range=0 | 9.6558 | 12.694 | met on the schematic |
-| Largest voltage across any two nfet_01v8 terminals in the low-range drive sweep | at most 1.8 | 1.4581 | V | ss_hot high_range=0 | 1.3125 | 1.4581 | met on the schematic |
-| High-range quiescent supply current, typical, 10 mismatch samples, transistors | at most 45 | 15.13 | mA | tt high_range=1 sample 7 | 13.079 | 15.13 | met on the schematic |
-| Low-range quiescent supply current, typical, transistors | at most 10 | 3.7568 | mA | tt high_range=0 | 3.7568 | 3.7568 | met on the schematic (stretch) |
-| High-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 4298.5 |  | ff_cold high_range=1 | 4298.5 | 5564.7 | met on the schematic |
-| High-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.13553 |  | ss_hot high_range=1 | 0.11738 | 0.13553 | met on the schematic |
-| Low-range Rollett K, least from 0.5 to 8 GHz, transistors | at least 1 | 3302.2 |  | ff_cold high_range=0 | 3302.2 | 8012.7 | met on the schematic |
-| Low-range magnitude of delta, largest from 0.5 to 8 GHz, transistors | at most 1 | 0.12799 |  | ss_hot high_range=0 | 0.10854 | 0.12799 | met on the schematic |
-| Model output power against the extracted core at the high-range P1dB drive, magnitude | at most 0.5 | 0.094809 | dB | ff_cold | 0.008123 | 0.094809 | met on the schematic |
-| High-range IMD3 at 6 dBm total output, tones 5 MHz apart, from the model | at most -25 | -28.889 | dBc | tt | -31.878 | -28.889 | met on the schematic |
-| High-range PAE 6 dB below P1dB, from the model | at least 10 | 13.049 | % | ff_cold | 13.049 | 14.8 | met on the schematic (stretch) |
-| Common-mode ringing decay 10 ns after a kick at the drains, both ranges, transistors | at least 20 | 58.078 | dB | ss_hot high_range=0 | 58.078 | 96.558 | met on the schematic |
-| Auxiliary stage mean current over the whole low-range drive sweep, transistors | at least -0.01, at most 0.1 | 0.0016864 | mA | ss_hot high_range=0 | 0.0016864 | 0.016578 | met on the schematic |
-| Auxiliary stage idle current in the low range, where its gate bias is grounded, transistors | at most 10 | 0.018863 | uA | ff_hot high_range=0 | 0.0010989 | 0.018863 | met on the schematic |
-| Largest gate or cascode bias error 1 us after a 1 us supply ramp, both ranges, transistors | at most 10 | 0.31 | mV | ss_cold high_range=0 | 0.0003 | 0.31 | met on the schematic |
-| Largest gate or cascode bias error 1 us after RANGE flips, from either range, transistors | at most 10 | 0.2453 | mV | ss_hot high_range=0 | 0.0117 | 0.2453 | met on the schematic |
-| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the high-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5 | 4.906 | V | ff_hot high_range=1 | 3.0856 | 4.906 | met on the schematic |
-| Largest g5v0d10v5 cascode or load-switch gate-to-drain or gate-to-source voltage in the low-range drive sweep, against the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), transistors | at most 5.5 | 4.4735 | V | ff_cold high_range=0 | 2.8039 | 4.4735 | met on the schematic |
-| Low-range PAE at 6 dBm output, typical, 8 mismatch samples, shows the tail mirror's mismatch does not starve the main stage, transistors | at least 8 | 11.018 | % | tt high_range=0 sample 3 | 11.018 | 11.255 | met on the schematic |
-| Auxiliary stage mean current over the low-range drive sweep, typical, 8 mismatch samples, shows the tail mirror's mismatch does not turn the auxiliary stage on, transistors | at least -0.01, at most 0.1 | 0.0015158 | mA | tt high_range=0 sample 4 | 0.0015158 | 0.002869 | met on the schematic |
-| Combining transformer loss at 2.44 GHz into 50 ohm, coils alone | at most 1.2 | 0.87943 | dB | ff_cold | 0.87206 | 0.87943 | met on the schematic |
-
-`signoff/pending` stands as follows.
-
-```
-# Open items of Ustra. Each row is still run and printed by signoff.
-ustra:faults:bias_taps_swapped  listed miss: the main and auxiliary stages are the same circuit (48 common-source fingers, 96 cascode fingers, the same DC blocks and gate resistors), so exchanging their gate biases only exchanges their names; on the extracted core the model's IMD3 at 6 dBm moves by 0.2 to 1.0 dB, through the two stages' different cascode biases, and stays within -25 dBc at every corner (worst -28.65 dBc at ss_cold, against -29.06 dBc without the fault); main_bias_on_aux is the circuit fault that moves the model, and the same patch in the low range (bias_taps_swapped_low_range) is caught by aux_idle_low
-```
+The run ended in `SIGNOFF OPEN` because two planted faults aimed at
+imd3_high are not caught, and both stand in `signoff/pending` as listed
+misses. In bias_taps_swapped the main and auxiliary stages exchange their
+gate biases, which only exchanges their names, since the two stages are
+the same circuit. In aux_ladder_width the upper resistor of the auxiliary
+gate ladder is written at twice its width, which takes the model's IMD3 at
+6 dBm to -25.18 dBc at ss_cold, 0.18 dB inside the limit. The faults
+aux_bias_short, main_bias_on_aux and bias_taps_swapped_low_range were
+caught. `signoff run signoff/core.toml` ended in `SIGNOFF PASS`.
 
 ## 5 Use
 
