@@ -47,17 +47,20 @@ ranges. Nothing there gates CI.
 2 Results
 ---------
 
-The figures below come from ``make crossings CORES=8`` run on 2026-12-22 on
-a clone of the tree at commit 4166bc6 (ladder-foot bias of the auxiliary
-gate, drive sweep of 12 cycles a step with the last 6 measured), with the
-driver, main and auxiliary stages and the replica simulated from their
-extracted layout and the coils, bias generator and vdd decoupling from the
-schematic, with no mismatch. The run took 6.6 minutes on 8 cores. The
-high-range drive sweep gives the first table.
+The figures below come from ``make crossings CORES=2``, run as the first
+command on a fresh clone of the tree at commit 1eeaae4 on 2026-12-22 (coils
+at a Q of 10, nMOS load switches, low-range tail raised 20 %, auxiliary tap
+0.61), with the driver, main and auxiliary stages and the replica simulated
+from their extracted layout and the coils, bias generator and vdd decoupling
+from the schematic, with no mismatch. The run took 24 minutes on two cores
+while other runs shared the machine. The high-range drive sweep gives the
+first table.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
+
+The low-range drive sweep gives the second table.
 
    * - High range
      - Limit
@@ -67,40 +70,52 @@ high-range drive sweep gives the first table.
      - ff_cold_rc_high
    * - Gain (dB)
      - at least 16
-     - 21.7
-     - 19.8
-     - 19.5
-     - 24.0
+     - 20.2
+     - 18.3
+     - 17.8
+     - 22.4
    * - Output P1dB (dBm)
      - at least 13
-     - 17.2
-     - 15.3
-     - 15.0
-     - 16.9
+     - 17.3
+     - 15.7
+     - 15.5
+     - 17.0
    * - PAE at P1dB (%)
      - at least 12
-     - 37.5
-     - 31.6
+     - 35.4
+     - 31.3
      - 30.0
-     - 36.4
+     - 34.3
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
-     - 1.555
-     - 1.465
-     - 1.562
-     - 1.450
+     - 1.570
+     - 1.483
+     - 1.581
+     - 1.464
    * - Largest g5v0d10v5 gate voltage (V)
      - at most 5.5
-     - 3.68
-     - 3.95
-     - 3.74
-     - 4.05
+     - 3.76
+     - 3.90
+     - 3.67
+     - 4.06
+   * - Largest junction forward voltage (V)
+     - at most 0.3
+     - 0.083
+     - 0.155
+     - 0.172
+     - 0.074
 
-The low-range drive sweep gives the second table.
+The quiescent, stability and common-mode kick benches give the third table,
+as the worst of both ranges unless the figure names its range.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
+
+The function bench, which starts every corner from a supply ramp, gives
+the output power at -10 dBm available input in the fourth table. The
+function rows apply to the high range (at least 6 dBm). The low range was
+run too, and is listed for reference.
 
    * - Low range
      - Limit
@@ -110,120 +125,50 @@ The low-range drive sweep gives the second table.
      - ff_cold_rc_high
    * - PAE at 6 dBm output (%)
      - at least 8
+     - 9.9
      - 10.9
-     - 11.7
-     - 11.6
-     - 11.1
-   * - Auxiliary mean current (mA)
+     - 10.8
+     - 10.2
+   * - Auxiliary current, largest step (mA)
      - at most 0.1
-     - 0.0028
-     - 0.022
-     - 0.018
-     - 0.0019
+     - 0.0003
+     - 0.1009
+     - 0.1282
+     - 0.0002
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
-     - 1.426
-     - 1.302
-     - 1.530
-     - 1.336
+     - 1.438
+     - 1.322
+     - 1.552
+     - 1.347
+   * - Largest junction forward voltage (V)
+     - at most 0.3
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
 
-The quiescent, stability and common-mode kick benches give the third table,
-as the worst of both ranges unless the figure names its range.
+Every row holds at every crossing but one. The auxiliary stage's largest
+step current in the low range reaches 0.128 mA at ss_hot_rc_low and
+0.101 mA at ff_hot_3v0, over the 0.1 mA of aux_off_low. The raised
+low-range tail swings the grounded auxiliary gates furthest at the top of
+the drive, and at 85 C with low resistors or at 3.0 V they pass their
+threshold there. At the five sign-off corners the same figure is at
+most 0.072 mA (ff_hot). One attempt, lowering the auxiliary cascode gate in
+the low range by 60 mV (XRcascode_aux_bypass 2 um instead of 6.03 um, a
+scratch copy), left 0.124 mA and 0.095 mA. The case is listed in
+signoff/pending (crossing_aux_off_low) and is not yet mended.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 14 14 14 14
+3 Windings 10 % low and high
+----------------------------
 
-   * - Figure
-     - Limit
-     - ss_cold_3v6
-     - ff_hot_3v0
-     - ss_hot_rc_low
-     - ff_cold_rc_high
-   * - High-range quiescent current (mA)
-     - at most 45
-     - 11.2
-     - 17.2
-     - 16.3
-     - 12.0
-   * - Bias error 1 us after power-up (mV)
-     - at most 10
-     - 0.11
-     - 0.12
-     - 0.13
-     - 0.10
-   * - Bias error 1 us after RANGE flips (mV)
-     - at most 10
-     - 0.12
-     - 0.14
-     - 0.12
-     - 0.12
-   * - Auxiliary idle current, low range (uA)
-     - at most 10
-     - 0.008
-     - 0.019
-     - 0.012
-     - 0.006
-   * - Auxiliary idle current, high range (uA), for reference
-     -
-     - 15
-     - 361
-     - 207
-     - 25
-   * - Least Rollett K
-     - at least 1
-     - 4814
-     - 4969
-     - 6154
-     - 3265
-   * - Largest magnitude of delta
-     - at most 1
-     - 0.133
-     - 0.122
-     - 0.121
-     - 0.135
-   * - Common-mode decay (dB)
-     - at least 20
-     - 61
-     - 58
-     - 56
-     - 66
-
-The function bench, which starts every corner from a supply ramp, gives
-the output power at -10 dBm available input in the last table. The function
-rows apply to the high range (at least 6 dBm). The low range was run too, and
-is listed for reference.
+The same ``make crossings`` run drove the high-range sweep at ss_cold and
+ff_hot with every winding's inductance scaled by 0.9 and by 1.1 (lscale).
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
-   * - Output at -10 dBm (dBm)
-     - Limit
-     - ss_cold_3v6
-     - ff_hot_3v0
-     - ss_hot_rc_low
-     - ff_cold_rc_high
-   * - High range
-     - at least 6
-     - 11.7
-     - 9.5
-     - 8.9
-     - 13.7
-   * - Low range
-     -
-     - 7.6
-     - 5.4
-     - 5.8
-     - 7.9
-
-Every row holds at every crossing. Against the previous record (made before
-the ladder-foot bias, with 20-cycle steps) the high-range gain rose by 0.4
-to 0.7 dB and the output P1dB by 0.2 to 0.9 dB at the four crossings; the
-cut to 12 cycles moved op1db by 0.02 dB or less at three sign-off corners,
-so most of the change is the new auxiliary bias, but the two runs were not
-separated further. The largest nfet_01v8 voltage at ss_hot_rc_low in the
-high range fell from 1.627 V to 1.562 V, back within the design's 0.2 V
-margin under the 1.8 V rating. The auxiliary stage's high-range idle
-current reaches 361 uA at ff_hot_3v0, inside the 0.5 mA that the plan's
-current budget allows it; no row limits it.
+Every row holds. The output P1dB at ss_cold falls to 13.8 dBm with the
+windings 10 % high, 0.8 dB above its limit, where the interstage resonates
+about 7 % under 2.44 GHz.

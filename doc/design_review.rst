@@ -240,7 +240,7 @@ unless it says otherwise.
      - serious
      - The interstage admittance bench shows that extraction adds about
        180 fF a side, so on the schematic the interstage resonated at
-       2.79 GHz instead of 2.41 GHz. The coil is now centred about 2 % under
+       2.79 GHz instead of 2.41 GHz. The coil is now centred 2 to 3 % under
        2.44 GHz, so that windings 10 % low or high detune it about equally,
        and the low-range tail was raised 20 %. Design-failure note on the
        low-range interstage against the coils' spread.
@@ -387,7 +387,7 @@ have not had a review of their own.
    * - Winding loss wL(1+k)/10 on each half; interstage 3.8 nH, primary
        halves 1.68 nH, secondary 3.1 nH with a 24.2 um MIM
      - D1, D2 and D3: a Q of 10 on each winding, about 103 ohm per drain at
-       tt, and the interstage resonance about 2 % under 2.44 GHz.
+       tt, and the interstage resonance 2 to 3 % under 2.44 GHz.
    * - Driver load halves: MIM block, resistor, nMOS g5v0d10v5 switch to
        vss, keeper to vdd; the switch gate is load_on
      - D4: no diffusion DC-coupled to the driver drains.

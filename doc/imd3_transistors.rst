@@ -581,3 +581,85 @@ doc/imd3_transistors.csv holds these figures for the datasheet.
      - -31.65
      - -31.88
      - -0.23
+
+9 Coils at a Q of 10
+--------------------
+
+After the coils were set to a Q of 10 on each winding, the load switches
+redrawn, the low-range tail raised and the auxiliary ladder retapped to
+0.61 (design review, D1 to D4), ``make imd3`` ran again as the first command
+on a fresh clone at commit 1eeaae4 on 2026-12-22, on the extracted core,
+four levels a corner from 1 dB below (22.5 minutes with the five corners in
+parallel, the machine shared). The model figures are the imd3_high values
+of the CI run at the same commit (record of the complex-envelope model,
+section 5), and doc/imd3_transistors.csv holds the transistor figures that
+the datasheet reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 20
+
+   * - Corner
+     - Transistors (dBc)
+     - Model (dBc)
+     - Model less transistors (dB)
+   * - tt
+     - -30.95
+     - -31.12
+     - -0.17
+   * - ss_hot
+     - -30.70
+     - -30.79
+     - -0.09
+   * - ss_cold
+     - -29.88
+     - -30.24
+     - -0.36
+   * - ff_cold
+     - -29.58
+     - -30.20
+     - -0.62
+   * - ff_hot
+     - -35.58
+     - -35.62
+     - -0.04
+
+Every corner stays 1.5 dB or more under the -28 dBc that the transistors are
+held to, and the model reads 0.04 to 0.62 dB more optimistic than the
+transistors, most at ff_cold. The levels are listed below as total output
+and IMD3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 18
+
+   * - Corner
+     - Level 1 (dBm / dBc)
+     - Level 2
+     - Level 3
+     - Level 4
+   * - tt
+     - 4.01 / -31.93
+     - 5.04 / -31.47
+     - 6.09 / -30.90
+     - 7.16 / -30.31
+   * - ss_hot
+     - 5.04 / -31.65
+     - 6.18 / -30.52
+     - 7.30 / -29.77
+     - 8.42 / -29.48
+   * - ss_cold
+     - 4.88 / -31.66
+     - 5.98 / -29.90
+     - 7.08 / -28.72
+     - 8.18 / -28.11
+   * - ff_cold
+     - 3.68 / -32.18
+     - 4.60 / -30.98
+     - 5.52 / -29.95
+     - 6.46 / -29.23
+   * - ff_hot
+     - 4.77 / -36.86
+     - 5.79 / -35.74
+     - 6.80 / -34.93
+     - 7.82 / -34.37

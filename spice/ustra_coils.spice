@@ -5,7 +5,7 @@
 * drawn core. Each winding, measured at its own ends as it is used, has a Q
 * of 10 at 2.44 GHz: the centre-tapped halves carry wL(1+k)/Q each, since
 * their coupling puts 2L(1+k) between the ends but only two halves of loss.
-* lint puts the interstage resonance about 2 % under 2.44 GHz on the
+* lint puts the interstage resonance 2 to 3 % under 2.44 GHz on the
 * extracted capacitance of the drawn leaves, so that windings 10 % low and
 * 10 % high detune it about equally. lpri, lsec and csec_w give each drain
 * about 103 ohm in parallel at tt with the drain capacitance tuning it, and

@@ -88,7 +88,7 @@ scratch copy, with every winding's inductance scaled by lscale.
      - 8.56 / 9.10 % / not run
      - 0.072 mA
 
-The sixth attempt is the design. Centring the resonance about 2 % low
+The sixth attempt is the design. Centring the resonance 2 to 3 % low
 balances the two edges: a 10 % lower coil moves it up by 5.4 % and lowers
 its impedance with its loss, while a 10 % higher coil moves it down by
 4.7 % with a higher impedance. The redrawn load switches removed a 3.8 kohm
@@ -102,3 +102,11 @@ PAE at 6 dBm with every winding 10 % low and 10 % high at every corner, on
 the spot bench (benches/spot.sp), which runs seven 2 dB steps from -12 dBm
 available, 12 cycles each, about a third of a sweep. In attempt 4 at ff_hot
 with lscale 0.9 it read 8.409 % against 8.407 % from the whole sweep.
+
+With the design as built, ``make interstage RANGE=low`` (run as the first
+command on a fresh clone at commit 1eeaae4) reads the extracted interstage
+at 2.36 to 2.39 GHz over the five corners and the schematic at 2.79 to
+2.83 GHz. The schematic's estimated wire loads still leave out about 200 fF
+a side (at tt the driver output reads 89 against 143 fF, the main input 231
+against 303 fF and the auxiliary input 152 against 225 fF), so the low range
+is judged on the extraction alone.

@@ -90,7 +90,11 @@ the same circuit. In aux_ladder_width the upper resistor of the auxiliary
 gate ladder is written at twice its width, which takes the model's IMD3 at
 6 dBm to -25.18 dBc at ss_cold, 0.18 dB inside the limit. The faults
 aux_bias_short, main_bias_on_aux and bias_taps_swapped_low_range were
-caught. `signoff run signoff/core.toml` ended in `SIGNOFF PASS`.
+caught. `signoff run signoff/core.toml` ended in `SIGNOFF PASS`. Outside
+sign-off, `make crossings` found the low-range auxiliary current over its
+own 0.1 mA limit at two crossing corners (0.128 mA at ss_hot_rc_low and
+0.101 mA at ff_hot_3v0), which stands in `signoff/pending` as well (record
+of the crossing corners).
 
 ## 5 Use
 
