@@ -5,8 +5,10 @@ The driver's interstage load was switched by pfet_g5v0d10v5 devices whose
 n-well sat at vdd. In the low range the switches were open, and their drains
 followed the driver drains, which swing about vdd at the interstage coil's
 centre tap. Every p+ drain then rose above its well at each peak. The
-low-range sweep on the extracted core read a forward voltage of 0.39 V at tt
-and ss_hot and 0.45 V at ff_hot, which no row saw.
+low-range sweep on the extracted core of commit be88848, with only the
+junction figure added to benches/sweep.sp (signoff sim of the sweep bench),
+read a forward voltage of 0.39 V at tt and ss_hot and 0.45 V at ff_hot,
+which no row saw.
 
 No diffusion can be DC-coupled to a node that swings about vdd. Each load
 half is now a 30 by 30 um cap_mim_m3_1 block on the drain, the load resistor
