@@ -76,7 +76,6 @@ let y_aux    = 2/(v(gaux_p) - v(gaux_n))
 
 let b_total = imag(y_total)
 meas ac f_res_hz when b_total=0
-let f_res_ghz = f_res_hz/1e9
 
 foreach name total gate driver main aux
   let r_$name = 1/real(y_$name)
@@ -84,5 +83,4 @@ foreach name total gate driver main aux
   meas ac r_{$name}_ohm find r_$name at=2.44e9
   meas ac c_{$name}_ff  find c_$name at=2.44e9
 end
-print f_res_ghz
 .endc

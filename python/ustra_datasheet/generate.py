@@ -63,6 +63,11 @@ def run_folder(run, bench, where):
     return run / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
 
 
+def printed(path):
+    # every "name = value" line that a bench or command printed
+    return dict(re.findall(r"^(\w+) = (\S+)$", Path(path).read_text(), re.M))
+
+
 def folder_view(folder, drawn):
     text = (folder / "cells.spice").read_text()
     held = set(re.findall(r"^\.subckt\s+(\S+)", text, re.M)) & drawn
@@ -155,7 +160,7 @@ def model_curves(run, corners, drawn, work):
         if folder is None:
             continue
         points = tables.read(folder / f"high_{corner}.tbl").points
-        figures = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "command.log").read_text(), re.M))
+        figures = printed(folder / "command.log")
         model = Model(folder / f"high_{corner}.tbl", work / corner)
         grid = np.arange(points[0].pin_dbm, points[-1].pin_dbm + GRID_DB / 2, GRID_DB)
         readings = [model.cw(float(pav)) for pav in grid]
@@ -187,11 +192,10 @@ def drain_load(run, corners):
         folder = run_folder(run, "coils_load", corner["name"])
         if corner["name"] != "tt" and not folder.is_dir():
             continue
-        log = (folder / "run.log").read_text()
-        found = [re.search(rf"^{name} = ([-+.\de]+)$", log, re.M) for name in ("r_drain_ohm", "c_tune_ff")]
-        if not all(found):
+        figures = printed(folder / "run.log")
+        if not {"r_drain_ohm", "c_tune_ff"} <= figures.keys():
             raise ValueError(f"the coils bench at {corner['name']} printed no r_drain_ohm or c_tune_ff")
-        loads[corner["name"]] = tuple(float(match[1]) for match in found)
+        loads[corner["name"]] = (float(figures["r_drain_ohm"]), float(figures["c_tune_ff"]))
     return loads
 
 

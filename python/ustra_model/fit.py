@@ -95,15 +95,19 @@ def sweep(arguments, work):
     return points[SWEEP_LEAD:]
 
 
-def cw_check(arguments, work, model, pav_dbm, name):
-    # the transistors from a cold start at this drive alone, against the model
-    parameters = {"high_range": arguments.high_range, "pav_dbm": f"{pav_dbm:.6f}", "ncycles": CW_CYCLES}
-    columns = simulate("benches/model_cw.sp", arguments.header, arguments.netlist, parameters, work,
-                       "model_cw.dat", f"model_cw_{name}")
-    points = measure_points(columns, FREQ, CW_CYCLES, CW_MEASURE, R_LOAD)
+def cw_run(header, netlist, high_range, pav_dbm, work, name, cycles=CW_CYCLES, measured=CW_MEASURE, home=None):
+    # the transistors from a cold start at this drive alone
+    parameters = {"high_range": high_range, "pav_dbm": f"{pav_dbm:.6f}", "ncycles": cycles}
+    columns = simulate("benches/model_cw.sp", header, netlist, parameters, work, "model_cw.dat", name, home)
+    points = measure_points(columns, FREQ, cycles, measured, R_LOAD)
     if len(points) != 1:
         raise ValueError(f"the CW run at {pav_dbm:.3f} dBm holds {len(points)} steps, not 1")
-    return compare(points[0], model.cw(float(f"{pav_dbm:.6f}")))
+    return points[0]
+
+
+def cw_check(arguments, work, model, pav_dbm, name):
+    transistor = cw_run(arguments.header, arguments.netlist, arguments.high_range, pav_dbm, work, f"model_cw_{name}")
+    return compare(transistor, model.cw(float(f"{pav_dbm:.6f}")))
 
 
 def check_lines(result, name):

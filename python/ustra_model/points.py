@@ -6,12 +6,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from ustra_measure.amam import measure_points
 from ustra_measure.sweep import number
 
 from . import table as tables
 from .check import wrap_degrees
-from .fit import CW_CYCLES, CW_MEASURE, FREQ, R_LOAD, simulate
+from .fit import CW_CYCLES, CW_MEASURE, cw_run
 
 
 def against_table(run, init, table, pav_list, cycles, measured):
@@ -23,14 +22,10 @@ def against_table(run, init, table, pav_list, cycles, measured):
             raise ValueError(f"{pav:g} dBm is not a point of the table")
         points.append(point)
 
-    rows = []
-    for point in points:
-        parameters = {"high_range": 1 if table.range_name == "high" else 0,
-                      "pav_dbm": f"{point.pin_dbm:.6f}", "ncycles": cycles}
-        columns = simulate("benches/model_cw.sp", run / "header.spice", run / "cells.spice", parameters, run,
-                           "model_cw.dat", f"points_cw_{point.pin_dbm:+.2f}", init)
-        rows.append((point, measure_points(columns, FREQ, cycles, measured, R_LOAD)[0]))
-    return rows
+    high_range = 1 if table.range_name == "high" else 0
+    return [(point, cw_run(run / "header.spice", run / "cells.spice", high_range, point.pin_dbm, run,
+                           f"points_cw_{point.pin_dbm:+.2f}", cycles, measured, init))
+            for point in points]
 
 
 def parse_arguments(argv):
