@@ -64,15 +64,17 @@ XMmirror_cascode    mirror_cascode    mirror_cascode    vdd vdd sky130_fd_pr__pf
 XMmain_low     vg_main     mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=15.6   l=1   nf=3  ad=3.016   as=3.016   pd=21.96    ps=21.96
 * rest of the 8 mA main stage plus the aux ladder current
 XMmain_high    main_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=82.4   l=1   nf=14 ad=11.948  as=13.655  pd=86.46    ps=98.81
-* 1.7 mA tail in the low range. It copies the peaked cascode reference, which
-* rises far less at ff and 3.6 V than mirror_main, so the grounded aux gates
-* stay off at ff_hot while ss_hot still swings the main gates to 6 dBm with
-* every winding 10 % low.
-XMtail_low     vtail       mirror_cascode vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=69.0  l=2 nf=4  ad=8.34    as=9.75    pd=59.1     ps=69.2
+* 1.6 mA tail in the low range, raised by 15 % for coils at a Q of 10.
+* It copies the peaked cascode reference, which rises far less at ff and
+* 3.6 V than mirror_main. ss_hot still swings the main gates to 6 dBm with
+* every winding 10 % low, while the grounded aux gates stay under 0.1 mA at
+* the top of the sweep even at ss_hot with low resistors; a 20 % raise let
+* them reach 0.13 mA there.
+XMtail_low     vtail       mirror_cascode vdd      vdd sky130_fd_pr__pfet_g5v0d10v5 w=66.1  l=2 nf=4  ad=8.34    as=9.75    pd=59.1     ps=69.2
 * rest of the 5 mA tail
 XMtail_high    tail_boost  mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=68.35 l=1 nf=12 ad=9.9107 as=11.5625 pd=71.83 ps=83.8017
 * driver finger current, 1.5 times a tail finger's
-XMdrive_low    vg_drv      mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=34.7 l=1 nf=6 ad=5.0286 as=5.0286 pd=36.42 ps=36.42
+XMdrive_low    vg_drv      mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=33.2 l=1 nf=6 ad=5.0286 as=5.0286 pd=36.42 ps=36.42
 * same at 5 mA
 XMdrive_high   drive_boost mirror_main vdd         vdd sky130_fd_pr__pfet_g5v0d10v5 w=102.5 l=1 nf=18 ad=14.8625 as=16.5139 pd=107.72 ps=119.6889
 * range switches, low drop at full current
@@ -106,8 +108,8 @@ Xreplica vss vg_main vtail vg_drv drive_foot vcas_main cascode_main_source
 * Tail node near 0.25 V at 5 mA. It sets the driver gate bias, which with
 * the +5 dBm input swing must stay 0.2 V under the 1.8 V rating at ff_hot.
 XRfoot_high drive_foot foot_low vss sky130_fd_pr__res_high_po w=2.85 l=12.5
-* tail node near 0.22 V at 1.3 mA
-XRfoot_low  foot_low   vss      vss sky130_fd_pr__res_high_po w=2.85 l=34.7
+* tail node near 0.22 V at 1.6 mA with XRfoot_high in series
+XRfoot_low  foot_low   vss      vss sky130_fd_pr__res_high_po w=2.85 l=36.7
 * well below 2 kohm when on
 XMfoot_switch foot_low high_range vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
@@ -139,13 +141,14 @@ XRcascode_aux_bypass cascode_aux_bypass vss vss sky130_fd_pr__res_high_po w=1.41
 * small against the ladder
 XMaux_connect vg_main high_range aux_top vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * About 27 uA for settling. The ladder ends on ladder_foot, held near 0.26 V
-* by its own current copy, not on vss, so vg_aux moves by only 0.61 of
+* by its own current copy, not on vss, so vg_aux moves by only 0.65 of
 * vg_main across process. The aux stage then turns on late enough at ss_cold
 * for IMD3 at 6 dBm, and early enough at ff_cold that the main stage's gain
-* droop stays 0.3 dB short of the 1 dB compression point. A tap of 0.55
-* let that droop reach 1.1 dB, and a plain tap to vss cut P1dB to 11 dBm.
-XRaux_upper aux_top vg_aux      vss sky130_fd_pr__res_high_po w=1.41 l=36.0
-XRaux_lower vg_aux  ladder_foot vss sky130_fd_pr__res_high_po w=1.41 l=56.2
+* droop stays 0.4 dB short of the 1 dB compression point with every winding
+* 10 % high. A tap of 0.61 let that droop reach 0.93 dB, 0.55 reach 1.1 dB
+* at nominal windings, and a plain tap to vss cut P1dB to 11 dBm.
+XRaux_upper aux_top vg_aux      vss sky130_fd_pr__res_high_po w=1.41 l=32.3
+XRaux_lower vg_aux  ladder_foot vss sky130_fd_pr__res_high_po w=1.41 l=59.9
 * about 20 uA, a copy of XMfoot_main
 XMladder_foot ladder_foot mirror_cascode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=41.45 ps=49.74
 XRladder_foot ladder_foot vss            vss sky130_fd_pr__res_high_po w=2.85 l=48

@@ -41,6 +41,44 @@ costs most.
      - 16.8 dBm
      - -29.3 dBc
 
-The tap is now 0.61 (XRaux_upper 36.0 um and XRaux_lower 56.2 um long, the
-same total), which keeps 0.33 dB between the droop and the compression
+The tap was then 0.61 (XRaux_upper 36.0 um and XRaux_lower 56.2 um long,
+the same total), which kept 0.33 dB between the droop and the compression
 criterion at ff_cold and more than 4 dB of IMD3 margin at ss_cold.
+
+With every winding 10 % high
+----------------------------
+
+The windings' spread was recorded at ss_cold and ff_hot only. The same
+high-range sweep at ff_cold with every winding 10 % high (lscale 1.1) on
+the 0.61 tap read a droop of 0.93 dB at -10 dBm available, 0.07 dB short of
+the criterion, beyond which the compression point falls by 4 to 6 dB.
+With the windings 10 % low the droop stayed under 0.6 dB. The tap was
+raised again; each row below is a high-range sweep at ff_cold with
+lscale 1.1 and the model bench at ss_cold, on scratch copies of the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - Droop, ff_cold, lscale 1.1
+     - Output P1dB, ff_cold, lscale 1.1
+     - Model IMD3 at ss_cold
+   * - 0.61
+     - 0.93 dB
+     - 15.9 dBm
+     - -30.2 dBc (CI run at 1eeaae4)
+   * - 0.63
+     - 0.75 dB
+     - 16.5 dBm
+     - -29.5 dBc
+   * - 0.65
+     - 0.56 dB
+     - 16.8 dBm
+     - -28.8 dBc
+
+The tap is now 0.65 (XRaux_upper 32.3 um, XRaux_lower 59.9 um), which
+keeps 0.44 dB between the droop and the criterion with the windings 10 %
+high at ff_cold, and spends about 1.4 dB of the IMD3 margin at ss_cold,
+where it stays more than 3.5 dB inside -25 dBc. The model bench at ss_hot
+read -30.1 dBc on the same tap.
