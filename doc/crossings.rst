@@ -48,19 +48,17 @@ ranges. Nothing there gates CI.
 ---------
 
 The figures below come from ``make crossings CORES=2``, run as the first
-command on a fresh clone of the tree at commit 1eeaae4 on 2026-12-22 (coils
-at a Q of 10, nMOS load switches, low-range tail raised 20 %, auxiliary tap
-0.61), with the driver, main and auxiliary stages and the replica simulated
+command on a fresh clone of the tree at commit 60d811a on 2026-12-23 (coils
+at a Q of 10, nMOS load switches, low-range tail raised 15 %, auxiliary tap
+0.65), with the driver, main and auxiliary stages and the replica simulated
 from their extracted layout and the coils, bias generator and vdd decoupling
-from the schematic, with no mismatch. The run took 24 minutes on two cores
+from the schematic, with no mismatch. The run took 28 minutes on two cores
 while other runs shared the machine. The high-range drive sweep gives the
 first table.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
-
-The low-range drive sweep gives the second table.
 
    * - High range
      - Limit
@@ -70,52 +68,46 @@ The low-range drive sweep gives the second table.
      - ff_cold_rc_high
    * - Gain (dB)
      - at least 16
-     - 20.2
+     - 20.1
      - 18.3
-     - 17.8
-     - 22.4
+     - 17.7
+     - 22.2
    * - Output P1dB (dBm)
      - at least 13
-     - 17.3
+     - 17.4
+     - 15.8
      - 15.7
-     - 15.5
-     - 17.0
+     - 17.3
    * - PAE at P1dB (%)
      - at least 12
-     - 35.4
-     - 31.3
-     - 30.0
-     - 34.3
+     - 36.0
+     - 31.8
+     - 30.7
+     - 35.6
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
-     - 1.570
-     - 1.483
-     - 1.581
-     - 1.464
+     - 1.567
+     - 1.479
+     - 1.577
+     - 1.461
    * - Largest g5v0d10v5 gate voltage (V)
      - at most 5.5
-     - 3.76
-     - 3.90
-     - 3.67
-     - 4.06
+     - 3.77
+     - 3.92
+     - 3.68
+     - 4.07
    * - Largest junction forward voltage (V)
      - at most 0.3
-     - 0.083
-     - 0.155
-     - 0.172
-     - 0.074
+     - 0.082
+     - 0.153
+     - 0.170
+     - 0.073
 
-The quiescent, stability and common-mode kick benches give the third table,
-as the worst of both ranges unless the figure names its range.
+The low-range drive sweep gives the second table.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
-
-The function bench, which starts every corner from a supply ramp, gives
-the output power at -10 dBm available input in the fourth table. The
-function rows apply to the high range (at least 6 dBm). The low range was
-run too, and is listed for reference.
 
    * - Low range
      - Limit
@@ -125,21 +117,21 @@ run too, and is listed for reference.
      - ff_cold_rc_high
    * - PAE at 6 dBm output (%)
      - at least 8
-     - 9.9
+     - 9.8
+     - 11.0
      - 10.9
-     - 10.8
-     - 10.2
+     - 10.0
    * - Auxiliary current, largest step (mA)
      - at most 0.1
      - 0.0003
-     - 0.1009
-     - 0.1282
+     - 0.0717
+     - 0.0878
      - 0.0002
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
-     - 1.438
-     - 1.322
-     - 1.552
+     - 1.437
+     - 1.321
+     - 1.554
      - 1.347
    * - Largest junction forward voltage (V)
      - at most 0.3
@@ -148,16 +140,141 @@ run too, and is listed for reference.
      - 0.000
      - 0.000
 
-Every row holds at every crossing but one. The auxiliary stage's largest
-step current in the low range reaches 0.128 mA at ss_hot_rc_low and
-0.101 mA at ff_hot_3v0, over the 0.1 mA of aux_off_low. The raised
-low-range tail swings the grounded auxiliary gates furthest at the top of
-the drive, and at 85 C with low resistors or at 3.0 V they pass their
-threshold there. At the five sign-off corners the same figure is at
-most 0.072 mA (ff_hot). One attempt, lowering the auxiliary cascode gate in
-the low range by 60 mV (XRcascode_aux_bypass 2 um instead of 6.03 um, a
-scratch copy), left 0.124 mA and 0.095 mA. The case is listed in
-signoff/pending (crossing_aux_off_low) and is not yet mended.
+The quiescent, stability and common-mode kick benches give the third table,
+as the worst of both ranges unless the figure names its range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - Limit
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - High-range quiescent current (mA)
+     - at most 45
+     - 11.6
+     - 18.0
+     - 17.0
+     - 12.4
+   * - Bias error 1 us after power-up (mV)
+     - at most 10
+     - 0.11
+     - 0.12
+     - 0.13
+     - 0.07
+   * - Bias error 1 us after RANGE flips (mV)
+     - at most 10
+     - 0.09
+     - 0.15
+     - 0.12
+     - 0.09
+   * - Auxiliary idle current, low range (uA)
+     - at most 10
+     - 0.008
+     - 0.019
+     - 0.012
+     - 0.006
+   * - Auxiliary idle current, high range (uA), for reference
+     -
+     - 76
+     - 805
+     - 513
+     - 108
+   * - Least Rollett K
+     - at least 1
+     - 9378
+     - 7652
+     - 9660
+     - 6551
+   * - Largest magnitude of delta
+     - at most 1
+     - 0.125
+     - 0.114
+     - 0.114
+     - 0.127
+   * - Common-mode decay (dB)
+     - at least 20
+     - 61
+     - 58
+     - 55
+     - 64
+
+The function bench, which starts every corner from a supply ramp, gives
+the output power at -10 dBm available input in the fourth table. The
+function rows apply to the high range (at least 6 dBm). The low range was
+run too, and is listed for reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Output at -10 dBm (dBm)
+     - Limit
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - High range
+     - at least 6
+     - 10.4
+     - 8.6
+     - 7.8
+     - 12.4
+   * - Low range
+     -
+     - 6.6
+     - 4.5
+     - 5.1
+     - 6.8
+
+Every row holds at every crossing. The auxiliary stage's largest step
+current in the low range comes closest, 0.088 mA at ss_hot_rc_low and
+0.072 mA at ff_hot_3v0 against the 0.1 mA of aux_off_low: the low-range
+tail swings the grounded auxiliary gates furthest at the top of the drive,
+and at 85 C with low resistors or at 3.0 V they near their threshold there.
+
+On the tree at commit 1eeaae4, with the low-range tail raised 20 %, the same
+figure read 0.128 mA at ss_hot_rc_low and 0.101 mA at ff_hot_3v0. Four
+attempts followed, each a low-range sweep at those two corners on a scratch
+copy of the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Attempt
+     - ss_hot_rc_low (mA)
+     - ff_hot_3v0 (mA)
+     - Cost
+   * - 1: auxiliary cascode gate 60 mV lower in the low range
+       (XRcascode_aux_bypass 2 um instead of 6.03 um)
+     - 0.124
+     - 0.095
+     - none seen
+   * - 2: auxiliary cascode gate switched to 0.27 to 0.39 V in the low
+       range (a switch and 5 kohm in place of the bypass)
+     - 0.0075
+     - 0.0108
+     - the auxiliary cascode's gate-to-drain voltage at ff_hot in the low
+       range rose from 4.18 to 4.94 V (5.20 V with the gate at vss), and an
+       auxiliary gate left on the main bias no longer drew idle current in
+       the low range
+   * - 3: XMtail_low alone 10 % up instead of 20 %
+     - 0.057
+     - 0.049
+     - with every winding 10 % low at ss_hot the low range saturated at
+       6.33 dBm, 8.54 % PAE at 6 dBm
+   * - 4: tail, driver finger feed and foot resistor 15 % up
+     - 0.088
+     - 0.072
+     - at ss_hot with every winding 10 % low, 9.22 % PAE at 6 dBm and
+       6.97 dBm saturation, against 9.55 % at 20 %
+
+Attempt 4 is the design. Attempt 2 was not kept: it costs 0.75 V of the
+5.5 V gate rating in the low range, which a load mismatch would spend.
 
 3 Windings 10 % low and high
 ----------------------------
@@ -169,6 +286,50 @@ ff_hot with every winding's inductance scaled by 0.9 and by 1.1 (lscale).
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
-Every row holds. The output P1dB at ss_cold falls to 13.8 dBm with the
-windings 10 % high, 0.8 dB above its limit, where the interstage resonates
-about 7 % under 2.44 GHz.
+   * - High range
+     - Limit
+     - ss_cold, lscale 0.9
+     - ss_cold, lscale 1.1
+     - ff_hot, lscale 0.9
+     - ff_hot, lscale 1.1
+   * - Gain (dB)
+     - at least 16
+     - 17.5
+     - 17.2
+     - 19.5
+     - 19.2
+   * - Output P1dB (dBm)
+     - at least 13
+     - 15.3
+     - 14.1
+     - 17.7
+     - 17.6
+   * - PAE at P1dB (%)
+     - at least 12
+     - 33.3
+     - 27.6
+     - 34.2
+     - 32.9
+   * - Largest nfet_01v8 terminal voltage (V)
+     - at most 1.8
+     - 1.502
+     - 1.502
+     - 1.569
+     - 1.570
+   * - Largest g5v0d10v5 gate voltage (V)
+     - at most 5.5
+     - 3.07
+     - 3.07
+     - 4.77
+     - 5.00
+   * - Largest junction forward voltage (V)
+     - at most 0.3
+     - 0.079
+     - 0.072
+     - 0.161
+     - 0.139
+
+Every row holds. The output P1dB at ss_cold falls to 14.1 dBm with the
+windings 10 % high, 1.1 dB above its limit, where the interstage resonates
+about 7 % under 2.44 GHz. The same sweep at ff_cold, run apart on a scratch
+copy, is in the note on the ff_cold gain droop.

@@ -212,7 +212,7 @@ unless it says otherwise.
        1.17 dB, the gain at ss_hot fell from 18.75 to 16.90 dB, the P1dB at
        ss_cold from 14.89 to 13.77 dBm and the low-range PAE at 6 dBm at
        ss_hot to 4.2 %. The secondary was retuned (3.1 nH, 1.2 pF), the
-       low-range tail raised 20 %, the interstage coil re-centred (D3) and
+       low-range tail raised 15 %, the interstage coil re-centred (D3) and
        the auxiliary tap raised for ff_cold. Design-failure notes on the
        coils at a Q of 16 and on the ff_cold gain droop.
      - Own rows q_interstage, q_primary and q_secondary (coils bench, 9.9 to
@@ -242,7 +242,7 @@ unless it says otherwise.
        180 fF a side, so on the schematic the interstage resonated at
        2.79 GHz instead of 2.41 GHz. The coil is now centred 2 to 3 % under
        2.44 GHz, so that windings 10 % low or high detune it about equally,
-       and the low-range tail was raised 20 %. Design-failure note on the
+       and the low-range tail was raised 15 %. Design-failure note on the
        low-range interstage against the coils' spread.
      - Own rows pae_6dbm_low_coil_low and pae_6dbm_low_coil_high (spot
        bench, every winding 10 % low or high, every corner);
@@ -268,7 +268,12 @@ unless it says otherwise.
      - bias_taps_swapped stays in as a listed miss. A slip that LVS cannot
        see is planted: the upper resistor of the auxiliary ladder written at
        w = 2.85 instead of 1.41.
-     - Planted fault aux_ladder_width, aimed at imd3_high.
+     - Planted fault aux_ladder_width, aimed at imd3_high. Not caught:
+       the model reads -25.22 dBc at ss_cold with it, 0.22 dB inside the
+       limit; on taps of 0.61, 0.63 and 0.65 it read -25.11 to -25.18 dBc,
+       so it stays a listed miss in signoff/pending and the design is not
+       changed to catch it (record of the complex-envelope model,
+       section 7).
    * - D6
      - model_error only tested the table's interpolation, and the low-range
        model read 0.2 to 1.0 dB below settled transistor runs at small
@@ -391,13 +396,16 @@ have not had a review of their own.
    * - Driver load halves: MIM block, resistor, nMOS g5v0d10v5 switch to
        vss, keeper to vdd; the switch gate is load_on
      - D4: no diffusion DC-coupled to the driver drains.
-   * - Low-range tail, driver finger feed and foot resistor scaled by 1.2
-       (about 1.7 mA of tail at tt)
+   * - Low-range tail, driver finger feed and foot resistor scaled by 1.15
+       (about 1.6 mA of tail at tt)
      - D1 and D3: the low range reaches 6 dBm at ss_hot with every winding
-       10 % low.
-   * - Auxiliary ladder tap 0.61 instead of 0.55
-     - D1: the gain droop at ff_cold stays 0.33 dB inside the compression
-       criterion.
+       10 % low. A raise of 20 % turned the grounded auxiliary stage on at
+       the top of the low-range sweep at two crossing corners (record of
+       the crossing corners).
+   * - Auxiliary ladder tap 0.65 instead of 0.55
+     - D1: the gain droop at ff_cold stays 0.44 dB inside the compression
+       criterion with every winding 10 % high; a tap of 0.61 left 0.07 dB
+       there (design-failure note on the ff_cold gain droop).
    * - Model fit sweep with a lead-in step and 10 cycles a step, and
        off-grid CW checks
      - D6.

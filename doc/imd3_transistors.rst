@@ -586,14 +586,15 @@ doc/imd3_transistors.csv holds these figures for the datasheet.
 --------------------
 
 After the coils were set to a Q of 10 on each winding, the load switches
-redrawn, the low-range tail raised and the auxiliary ladder retapped to
-0.61 (design review, D1 to D4), ``make imd3`` ran again as the first command
-on a fresh clone at commit 1eeaae4 on 2026-12-22, on the extracted core,
-four levels a corner from 1 dB below (22.5 minutes with the five corners in
-parallel, the machine shared). The model figures are the imd3_high values
-of the CI run at the same commit (record of the complex-envelope model,
-section 5), and doc/imd3_transistors.csv holds the transistor figures that
-the datasheet reads.
+redrawn, the low-range tail raised by 15 % and the auxiliary ladder retapped
+to 0.65 (design review, D1 to D4, and the note on the ff_cold gain droop),
+``make imd3`` ran again as the first command on a fresh clone at commit
+60d811a on 2026-12-23, on the extracted core, four levels a corner from 1 dB
+below (25 minutes with the five corners in parallel, the machine shared).
+The model figures are the imd3_high values of ``make model`` on a fresh
+clone at the same commit, the model bench that CI runs (record of the
+complex-envelope model, section 5), and doc/imd3_transistors.csv holds the
+transistor figures that the datasheet reads.
 
 .. list-table::
    :header-rows: 1
@@ -604,30 +605,31 @@ the datasheet reads.
      - Model (dBc)
      - Model less transistors (dB)
    * - tt
-     - -30.95
-     - -31.12
-     - -0.17
+     - -31.05
+     - -31.17
+     - -0.12
    * - ss_hot
-     - -30.70
-     - -30.79
-     - -0.09
+     - -30.22
+     - -30.16
+     - 0.06
    * - ss_cold
-     - -29.88
-     - -30.24
-     - -0.36
+     - -28.65
+     - -28.91
+     - -0.26
    * - ff_cold
-     - -29.58
-     - -30.20
-     - -0.62
+     - -30.37
+     - -30.95
+     - -0.58
    * - ff_hot
-     - -35.58
-     - -35.62
-     - -0.04
+     - -37.52
+     - -37.52
+     - 0.00
 
-Every corner stays 1.5 dB or more under the -28 dBc that the transistors are
-held to, and the model reads 0.04 to 0.62 dB more optimistic than the
-transistors, most at ff_cold. The levels are listed below as total output
-and IMD3.
+Every corner stays under the -28 dBc that the transistors are held to,
+ss_cold by 0.65 dB after the retap to 0.65 (it read -29.88 dBc on the 0.61
+tap, at commit 1eeaae4). The model reads 0.00 to 0.58 dB more optimistic
+than the transistors, most at ff_cold, and 0.06 dB less optimistic at
+ss_hot. The levels are listed below as total output and IMD3.
 
 .. list-table::
    :header-rows: 1
@@ -639,27 +641,27 @@ and IMD3.
      - Level 3
      - Level 4
    * - tt
-     - 4.01 / -31.93
-     - 5.04 / -31.47
-     - 6.09 / -30.90
-     - 7.16 / -30.31
+     - 4.11 / -32.24
+     - 5.19 / -31.56
+     - 6.27 / -30.88
+     - 7.35 / -30.28
    * - ss_hot
-     - 5.04 / -31.65
-     - 6.18 / -30.52
-     - 7.30 / -29.77
-     - 8.42 / -29.48
+     - 5.21 / -30.85
+     - 6.36 / -29.93
+     - 7.49 / -29.45
+     - 8.61 / -29.48
    * - ss_cold
-     - 4.88 / -31.66
-     - 5.98 / -29.90
-     - 7.08 / -28.72
-     - 8.18 / -28.11
+     - 4.89 / -30.21
+     - 6.04 / -28.58
+     - 7.19 / -27.76
+     - 8.31 / -27.54
    * - ff_cold
-     - 3.68 / -32.18
-     - 4.60 / -30.98
-     - 5.52 / -29.95
-     - 6.46 / -29.23
+     - 3.63 / -32.52
+     - 4.59 / -31.49
+     - 5.56 / -30.66
+     - 6.54 / -30.03
    * - ff_hot
-     - 4.77 / -36.86
-     - 5.79 / -35.74
-     - 6.80 / -34.93
-     - 7.82 / -34.37
+     - 5.03 / -38.92
+     - 6.06 / -37.43
+     - 7.07 / -36.70
+     - 8.09 / -36.17

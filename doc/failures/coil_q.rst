@@ -44,7 +44,8 @@ ss_hot and 115 ohm at ff_hot, with 1.11 to 1.17 dB of loss against the
 1.08 dB at 80 ohm), but it would draw more current at 6 dBm output in the
 low range, whose PAE is the tightest row. The low-range tail was then raised
 by 20 % (about 1.7 mA at tt, with the driver finger feed and foot resistor
-scaled alike), which also raises the high-range tail by about 7 %. The
+scaled alike; now 15 %, record of the crossing corners), which also raises
+the high-range tail by about 7 %. The
 interstage coil was re-centred after the load switches were redrawn (note on
 the low-range coil spread), and the auxiliary ladder tap raised for ff_cold
 (note on the ff_cold gain droop).

@@ -46,7 +46,7 @@ about 0.6 dB at the detuned edge. The spread is therefore met by drive margin an
 resonance is centred.
 
 The attempts are listed below. Each is a low-range run of the sweep bench
-(or, in the last two rows, the spot bench) on the extracted core, on a
+(or, in rows 5 to 7, the spot bench) on the extracted core, on a
 scratch copy, with every winding's inductance scaled by lscale.
 
 .. list-table::
@@ -87,15 +87,23 @@ scratch copy, with every winding's inductance scaled by lscale.
      - 9.57 %
      - 8.56 / 9.10 % / not run
      - 0.072 mA
+   * - 7
+     - As 6 with the tail 15 % up, after the crossing corners
+     - 9.22 %
+     - 8.54 / 9.12 % / not run
+     - 0.051 mA
 
-The sixth attempt is the design. Centring the resonance 2 to 3 % low
-balances the two edges: a 10 % lower coil moves it up by 5.4 % and lowers
-its impedance with its loss, while a 10 % higher coil moves it down by
-4.7 % with a higher impedance. The redrawn load switches removed a 3.8 kohm
-loss from each drain in the low range, which gave back about 1 dB of gain,
-so a 20 % tail raise suffices and the 30 % raise of attempt 5 turned the
-grounded auxiliary gates on at ff_hot (0.137 mA against the 0.1 mA of
-aux_off_low).
+The seventh attempt is the design. The sixth held every row at the five
+corners, but turned the grounded auxiliary gates on past 0.1 mA at two
+crossing corners (record of the crossing corners).
+
+Centring the resonance 2 to 3 % low balances the two edges: a 10 % lower
+coil moves it up by 5.4 % and lowers its impedance with its loss, while a
+10 % higher coil moves it down by 4.7 % with a higher impedance. The redrawn
+load switches removed a 3.8 kohm loss from each drain in the low range,
+which gave back about 1 dB of gain, so a tail raise of 15 to 20 % suffices
+and the 30 % raise of attempt 5 turned the grounded auxiliary gates on at
+ff_hot (0.137 mA against the 0.1 mA of aux_off_low).
 
 The rows pae_6dbm_low_coil_low and pae_6dbm_low_coil_high hold the low-range
 PAE at 6 dBm with every winding 10 % low and 10 % high at every corner, on
@@ -110,3 +118,10 @@ at 2.36 to 2.39 GHz over the five corners and the schematic at 2.79 to
 a side (at tt the driver output reads 89 against 143 fF, the main input 231
 against 303 fF and the auxiliary input 152 against 225 fF), so the low range
 is judged on the extraction alone.
+
+At commit 60d811a (attempt 7) the same spot bench read, at the corners
+where the rows do not run, 9.64 and 9.90 % at tt, 10.49 and 10.38 % at
+ss_cold, and 9.51 and 10.06 % at ff_cold, with every winding 10 % low and
+10 % high. At ff_cold with the windings 10 % low the default window of seven
+steps from -12 dBm starts above 6 dBm output, so that run started from
+-18 dBm available.

@@ -56,9 +56,9 @@ drive referred to the die ground and the supply and load on the board.
 ## 4 Results
 
 The table below gives the binding rows of the specification with their
-worst corner, from the whole `signoff run signoff/ustra.toml` that `.ci/run`
-made on a fresh clone of this tree at commit 1eeaae4 on 2026-12-22 (the
-whole `.ci/run` took 22.9 minutes on 8 cores with nothing else running).
+worst corner, from a whole `signoff run signoff/ustra.toml` (the command
+that `.ci/run` runs) made on a fresh clone of this tree at commit 60d811a
+on 2026-12-23; it took 22.2 minutes on 8 cores with nothing else running.
 Every row of the configuration was met. In every bench row the driver, the
 main and auxiliary stages and the replica are simulated from their
 extracted layout (capacitance only), and the coils, the bias generator and
@@ -70,17 +70,17 @@ its conditions, is in the [datasheet](doc/datasheet.md).
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| High-range transducer gain, extracted core | at least 16 dB | 16.94 dB | ss_hot high_range=1 | 0.94 dB |
-| High-range output P1dB, extracted core | at least 13 dBm | 14.69 dBm | ss_cold high_range=1 | 1.69 dB |
-| High-range PAE at P1dB, extracted core | at least 12 % | 30.61 % | ss_cold high_range=1 | 18.6 points |
-| Low-range PAE at 6 dBm output | at least 8 % | 9.095 % | ff_hot high_range=0 | 1.1 points |
-| High-range quiescent current, typical, 10 samples | at most 45 mA | 15.63 mA | tt high_range=1 sample 7 | 29.4 mA |
-| Rollett K, high range, 0.5 to 8 GHz | at least 1 | 8268 | ff_cold high_range=1 | 8267 |
-| Magnitude of delta, high range, 0.5 to 8 GHz | at most 1 | 0.1279 | ss_hot high_range=1 | 0.872 |
-| Rollett K, low range, 0.5 to 8 GHz | at least 1 | 5627 | ff_cold high_range=0 | 5626 |
-| Magnitude of delta, low range, 0.5 to 8 GHz | at most 1 | 0.1214 | ss_hot high_range=0 | 0.879 |
-| High-range IMD3 at 6 dBm output, model | at most -25 dBc | -30.2 dBc | ff_cold | 5.2 dB |
-| Model against the extracted core at the P1dB drive | at most 0.5 dB | 0.06744 dB | ff_cold | 0.433 dB |
+| High-range transducer gain, extracted core | at least 16 dB | 16.8 dB | ss_hot high_range=1 | 0.803 dB |
+| High-range output P1dB, extracted core | at least 13 dBm | 14.9 dBm | ss_cold high_range=1 | 1.9 dB |
+| High-range PAE at P1dB, extracted core | at least 12 % | 31.38 % | ss_cold high_range=1 | 19.4 points |
+| Low-range PAE at 6 dBm output | at least 8 % | 9.117 % | ff_hot high_range=0 | 1.12 points |
+| High-range quiescent current, typical, 10 samples | at most 45 mA | 15.69 mA | tt high_range=1 sample 7 | 29.3 mA |
+| Rollett K, high range, 0.5 to 8 GHz | at least 1 | 8537 | ff_cold high_range=1 | 8536 |
+| Magnitude of delta, high range, 0.5 to 8 GHz | at most 1 | 0.1278 | ss_hot high_range=1 | 0.872 |
+| Rollett K, low range, 0.5 to 8 GHz | at least 1 | 5815 | ff_cold high_range=0 | 5814 |
+| Magnitude of delta, low range, 0.5 to 8 GHz | at most 1 | 0.1212 | ss_hot high_range=0 | 0.879 |
+| High-range IMD3 at 6 dBm output, model | at most -25 dBc | -28.91 dBc | ss_cold | 3.91 dB |
+| Model against the extracted core at the P1dB drive | at most 0.5 dB | 0.04318 dB | ff_cold | 0.457 dB |
 
 The run ended in `SIGNOFF OPEN` because two planted faults aimed at
 imd3_high are not caught, and both stand in `signoff/pending` as listed
@@ -88,13 +88,11 @@ misses. In bias_taps_swapped the main and auxiliary stages exchange their
 gate biases, which only exchanges their names, since the two stages are
 the same circuit. In aux_ladder_width the upper resistor of the auxiliary
 gate ladder is written at twice its width, which takes the model's IMD3 at
-6 dBm to -25.18 dBc at ss_cold, 0.18 dB inside the limit. The faults
+6 dBm to -25.22 dBc at ss_cold, 0.22 dB inside the limit. The faults
 aux_bias_short, main_bias_on_aux and bias_taps_swapped_low_range were
-caught. `signoff run signoff/core.toml` ended in `SIGNOFF PASS`. Outside
-sign-off, `make crossings` found the low-range auxiliary current over its
-own 0.1 mA limit at two crossing corners (0.128 mA at ss_hot_rc_low and
-0.101 mA at ff_hot_3v0), which stands in `signoff/pending` as well (record
-of the crossing corners).
+caught. `signoff run signoff/core.toml` ends in `SIGNOFF PASS`. Outside
+sign-off, `make crossings` holds every row at the four crossing corners
+([record of the crossing corners](doc/crossings.rst)).
 
 ## 5 Use
 

@@ -61,59 +61,59 @@ The sign-off corners are listed below.
 
 ## 4 Electrical characteristics
 
-The table below gives every specification row with the values of signoff run signoff/ustra.toml, commit 1eeaae4. Min and Max are taken over every
+The table below gives every specification row with the values of signoff run signoff/ustra.toml, commit 60d811a. Min and Max are taken over every
 corner, range and mismatch sample that the conditions name, and Typ is the value at tt, or the span of the tt
 values where tt gives several. Stretch rows are reported but gate nothing. In the extracted core the
 driver, main and auxiliary stages and the replica are extracted from the drawn layout (capacitance only), while
 the coils, the bias generator and the vdd decoupling stay schematic. The g5v0d10v5 limit is the 5.5 V gate rating
 of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), held for gate to drain as well.
 
-| Parameter                    | Conditions                                                                                                                       | Limit        | Min       | Typ                   | Max      | Unit | Result        |
-|------------------------------|----------------------------------------------------------------------------------------------------------------------------------|--------------|-----------|-----------------------|----------|------|---------------|
-| **High range**               |                                                                                                                                  |              |           |                       |          |      |               |
-| Output power                 | -10 dBm available, after supply ramp, extracted core, tt                                                                         | at least 6   | 9.12      | 9.12                  | 9.12     | dBm  | met           |
-| Output power                 | -10 dBm available, after supply ramp, extracted core, every corner                                                               | at least 6   | 7.002     | 9.12                  | 12.41    | dBm  | met           |
-| Small-signal gain            | high range, transducer gain at the lowest drive, extracted core, every corner                                                    | at least 16  | 16.94     | 19.32                 | 23.08    | dB   | met           |
-| Output P1dB                  | high range, extracted core, every corner                                                                                         | at least 13  | 14.69     | 16.78                 | 17.58    | dBm  | met           |
-| PAE at P1dB                  | high range, extracted core, every corner                                                                                         | at least 12  | 30.61     | 34.67                 | 34.67    | %    | met           |
-| **Low range**                |                                                                                                                                  |              |           |                       |          |      |               |
-| PAE at 6 dBm output          | low range, extracted core, every corner                                                                                          | at least 8   | 9.095     | 10.33                 | 11.69    | %    | met           |
-| PAE at 6 dBm output          | low range, spot sweep, extracted core, tt, 8 mismatch samples, drive steps 10, first drive (dBm) -13                             | at least 8   | 10.28     | 10.28 to 10.42        | 10.42    | %    | met           |
-| PAE at 6 dBm output          | low range, spot sweep, extracted core, ss_hot, ff_hot, windings scaled by 0.9                                                    | at least 8   | 8.561     |                       | 9.548    | %    | met           |
-| PAE at 6 dBm output          | low range, spot sweep, extracted core, ss_hot, ff_hot, windings scaled by 1.1                                                    | at least 8   | 8.949     |                       | 9.528    | %    | met           |
-| **Stability**                |                                                                                                                                  |              |           |                       |          |      |               |
-| Rollett K                    | high range, least over 0.5 to 8 GHz, with package, extracted core, every corner                                                  | at least 1   | 8268      | 9781                  | 11112    |      | met           |
-| Rollett K                    | low range, least over 0.5 to 8 GHz, with package, extracted core, every corner                                                   | at least 1   | 5627      | 8893                  | 11621    |      | met           |
-| Magnitude of delta           | high range, largest over 0.5 to 8 GHz, with package, extracted core, every corner                                                | at most 1    | 0.1103    | 0.1103                | 0.1279   |      | met           |
-| Magnitude of delta           | low range, largest over 0.5 to 8 GHz, with package, extracted core, every corner                                                 | at most 1    | 0.103     | 0.103                 | 0.1214   |      | met           |
-| Common-mode ringing decay    | both ranges, 10 ns after a drain kick, with package, extracted core, every corner                                                | at least 20  | 58.11     | 60.26 to 82.3         | 83.26    | dB   | met           |
-| **Bias**                     |                                                                                                                                  |              |           |                       |          |      |               |
-| Quiescent current            | high range, vdd, no drive, extracted core, tt, 10 mismatch samples                                                               | at most 45   | 13.44     | 13.44 to 15.63        | 15.63    | mA   | met           |
-| Quiescent current            | low range, vdd, no drive, extracted core, tt                                                                                     | at most 10   | 3.996     | 3.996                 | 3.996    | mA   | met (stretch) |
-| Auxiliary stage idle current | low range, no drive, extracted core, every corner                                                                                | at most 10   | 0.001252  | 0.008787              | 0.0188   | uA   | met           |
-| Auxiliary stage current      | low range, largest mean over one drive step, extracted core, every corner                                                        | -0.01 to 0.1 | 0.0002174 | 0.001578              | 0.07215  | mA   | met           |
-| Auxiliary stage current      | low range, largest mean over one step, spot sweep, extracted core, tt, 8 mismatch samples, drive steps 10, first drive (dBm) -13 | -0.01 to 0.1 | 0.0007667 | 0.0007667 to 0.003977 | 0.003977 | mA   | met           |
-| Bias settling error          | both ranges, 1 us after a 1 us supply ramp, extracted core, every corner                                                         | at most 10   | 0.0002    | 0.0091 to 0.145       | 0.21     | mV   | met           |
-| Bias settling error          | both ranges, 1 us after range changes, extracted core, every corner                                                              | at most 10   | 0.0037    | 0.0159 to 0.098       | 0.2023   | mV   | met           |
-| **Stress**                   |                                                                                                                                  |              |           |                       |          |      |               |
-| nfet_01v8 voltage            | high range, any two terminals, whole drive sweep, extracted core, every corner                                                   | at most 1.8  | 1.461     | 1.539                 | 1.576    | V    | met           |
-| nfet_01v8 voltage            | low range, any two terminals, whole drive sweep, extracted core, every corner                                                    | at most 1.8  | 1.324     | 1.406                 | 1.477    | V    | met           |
-| g5v0d10v5 gate voltage       | high range, to drain or source, whole drive sweep, extracted core, every corner                                                  | at most 5.5  | 3.072     | 3.797                 | 4.916    | V    | met           |
-| g5v0d10v5 gate voltage       | low range, to drain or source, whole drive sweep, extracted core, every corner                                                   | at most 5.5  | 3.462     | 3.803                 | 4.448    | V    | met           |
-| Junction forward voltage     | high range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                  | at most 0.3  | 0.07951   | 0.1147                | 0.1552   | V    | met           |
-| Junction forward voltage     | low range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                   | at most 0.3  | 0         | 0                     | 0        | V    | met           |
-| **Model**                    |                                                                                                                                  |              |           |                       |          |      |               |
-| Output power error           | high range, CW transistor run at P1dB, model fitted on the extracted core, every corner                                          | at most 0.5  | 0.01105   | 0.03703               | 0.06744  | dB   | met           |
-| Output power error           | high range, CW transistor run 6 dB below the P1dB drive, model fitted on the extracted core, every corner                        | at most 0.5  | 0.01823   | 0.01823               | 0.03348  | dB   | met           |
-| Output power error           | low range, CW transistor run at -19 dBm, model fitted on the extracted core, every corner                                        | at most 0.5  | 0.0006559 | 0.00761               | 0.01337  | dB   | met           |
-| Output power error           | low range, CW transistor run near 6 dBm output, model fitted on the extracted core, every corner                                 | at most 0.5  | 0.01428   | 0.04593               | 0.04982  | dB   | met           |
-| IMD3                         | high range, 6 dBm out, tones 5 MHz apart, model fitted on the extracted core, every corner                                       | at most -25  | -35.62    | -31.12                | -30.2    | dBc  | met           |
-| PAE 6 dB below P1dB          | high range, model fitted on the extracted core, every corner                                                                     | at least 10  | 13        | 14.68                 | 14.68    | %    | met (stretch) |
-| **Coils**                    |                                                                                                                                  |              |           |                       |          |      |               |
-| Transformer loss             | coils alone, 2.44 GHz into 50 ohm, schematic, every corner                                                                       | at most 1.2  | 1.114     | 1.131                 | 1.173    | dB   | met           |
-| Interstage winding Q         | coils alone, 2.44 GHz, differential, schematic, every corner                                                                     | 9.9 to 10.1  | 10        | 10                    | 10       |      | met           |
-| Primary winding Q            | coils alone, 2.44 GHz, differential, schematic, every corner                                                                     | 9.9 to 10.1  | 10        | 10                    | 10       |      | met           |
-| Secondary winding Q          | coils alone, 2.44 GHz, schematic, every corner                                                                                   | 9.9 to 10.1  | 10        | 10                    | 10       |      | met           |
+| Parameter                    | Conditions                                                                                                                       | Limit        | Min       | Typ                  | Max     | Unit | Result        |
+|------------------------------|----------------------------------------------------------------------------------------------------------------------------------|--------------|-----------|----------------------|---------|------|---------------|
+| **High range**               |                                                                                                                                  |              |           |                      |         |      |               |
+| Output power                 | -10 dBm available, after supply ramp, extracted core, tt                                                                         | at least 6   | 9.339     | 9.339                | 9.339   | dBm  | met           |
+| Output power                 | -10 dBm available, after supply ramp, extracted core, every corner                                                               | at least 6   | 7.192     | 9.339                | 12.64   | dBm  | met           |
+| Small-signal gain            | high range, transducer gain at the lowest drive, extracted core, every corner                                                    | at least 16  | 16.8      | 19.17                | 22.93   | dB   | met           |
+| Output P1dB                  | high range, extracted core, every corner                                                                                         | at least 13  | 14.9      | 17                   | 17.62   | dBm  | met           |
+| PAE at P1dB                  | high range, extracted core, every corner                                                                                         | at least 12  | 31.38     | 35.37                | 35.37   | %    | met           |
+| **Low range**                |                                                                                                                                  |              |           |                      |         |      |               |
+| PAE at 6 dBm output          | low range, extracted core, every corner                                                                                          | at least 8   | 9.117     | 10.35                | 11.66   | %    | met           |
+| PAE at 6 dBm output          | low range, spot sweep, extracted core, tt, 8 mismatch samples, drive steps 10, first drive (dBm) -13                             | at least 8   | 10.32     | 10.32 to 10.37       | 10.37   | %    | met           |
+| PAE at 6 dBm output          | low range, spot sweep, extracted core, ss_hot, ff_hot, windings scaled by 0.9                                                    | at least 8   | 8.541     |                      | 9.221   | %    | met           |
+| PAE at 6 dBm output          | low range, spot sweep, extracted core, ss_hot, ff_hot, windings scaled by 1.1                                                    | at least 8   | 8.9       |                      | 8.954   | %    | met           |
+| **Stability**                |                                                                                                                                  |              |           |                      |         |      |               |
+| Rollett K                    | high range, least over 0.5 to 8 GHz, with package, extracted core, every corner                                                  | at least 1   | 8537      | 10162                | 11454   |      | met           |
+| Rollett K                    | low range, least over 0.5 to 8 GHz, with package, extracted core, every corner                                                   | at least 1   | 5815      | 9194                 | 12011   |      | met           |
+| Magnitude of delta           | high range, largest over 0.5 to 8 GHz, with package, extracted core, every corner                                                | at most 1    | 0.1102    | 0.1102               | 0.1278  |      | met           |
+| Magnitude of delta           | low range, largest over 0.5 to 8 GHz, with package, extracted core, every corner                                                 | at most 1    | 0.1027    | 0.1027               | 0.1212  |      | met           |
+| Common-mode ringing decay    | both ranges, 10 ns after a drain kick, with package, extracted core, every corner                                                | at least 20  | 58.12     | 60.28 to 82.39       | 83.05   | dB   | met           |
+| **Bias**                     |                                                                                                                                  |              |           |                      |         |      |               |
+| Quiescent current            | high range, vdd, no drive, extracted core, tt, 10 mismatch samples                                                               | at most 45   | 13.47     | 13.47 to 15.69       | 15.69   | mA   | met           |
+| Quiescent current            | low range, vdd, no drive, extracted core, tt                                                                                     | at most 10   | 3.936     | 3.936                | 3.936   | mA   | met (stretch) |
+| Auxiliary stage idle current | low range, no drive, extracted core, every corner                                                                                | at most 10   | 0.001478  | 0.008781             | 0.01876 | uA   | met           |
+| Auxiliary stage current      | low range, largest mean over one drive step, extracted core, every corner                                                        | -0.01 to 0.1 | 0.0002111 | 0.001065             | 0.05081 | mA   | met           |
+| Auxiliary stage current      | low range, largest mean over one step, spot sweep, extracted core, tt, 8 mismatch samples, drive steps 10, first drive (dBm) -13 | -0.01 to 0.1 | 0.0005813 | 0.0005813 to 0.00269 | 0.00269 | mA   | met           |
+| Bias settling error          | both ranges, 1 us after a 1 us supply ramp, extracted core, every corner                                                         | at most 10   | 0.0002    | 0.0069 to 0.145      | 0.21    | mV   | met           |
+| Bias settling error          | both ranges, 1 us after range changes, extracted core, every corner                                                              | at most 10   | 0.0065    | 0.0169 to 0.1        | 0.1618  | mV   | met           |
+| **Stress**                   |                                                                                                                                  |              |           |                      |         |      |               |
+| nfet_01v8 voltage            | high range, any two terminals, whole drive sweep, extracted core, every corner                                                   | at most 1.8  | 1.458     | 1.535                | 1.572   | V    | met           |
+| nfet_01v8 voltage            | low range, any two terminals, whole drive sweep, extracted core, every corner                                                    | at most 1.8  | 1.323     | 1.408                | 1.475   | V    | met           |
+| g5v0d10v5 gate voltage       | high range, to drain or source, whole drive sweep, extracted core, every corner                                                  | at most 5.5  | 3.071     | 3.812                | 4.937   | V    | met           |
+| g5v0d10v5 gate voltage       | low range, to drain or source, whole drive sweep, extracted core, every corner                                                   | at most 5.5  | 3.443     | 3.783                | 4.361   | V    | met           |
+| Junction forward voltage     | high range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                  | at most 0.3  | 0.07835   | 0.1132               | 0.1538  | V    | met           |
+| Junction forward voltage     | low range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                   | at most 0.3  | 0         | 0                    | 0       | V    | met           |
+| **Model**                    |                                                                                                                                  |              |           |                      |         |      |               |
+| Output power error           | high range, CW transistor run at P1dB, model fitted on the extracted core, every corner                                          | at most 0.5  | 0.000449  | 0.0416               | 0.04318 | dB   | met           |
+| Output power error           | high range, CW transistor run 6 dB below the P1dB drive, model fitted on the extracted core, every corner                        | at most 0.5  | 0.004155  | 0.01079              | 0.03181 | dB   | met           |
+| Output power error           | low range, CW transistor run at -19 dBm, model fitted on the extracted core, every corner                                        | at most 0.5  | 0.0001856 | 0.007232             | 0.01283 | dB   | met           |
+| Output power error           | low range, CW transistor run near 6 dBm output, model fitted on the extracted core, every corner                                 | at most 0.5  | 0.01821   | 0.03279              | 0.04169 | dB   | met           |
+| IMD3                         | high range, 6 dBm out, tones 5 MHz apart, model fitted on the extracted core, every corner                                       | at most -25  | -37.52    | -31.17               | -28.91  | dBc  | met           |
+| PAE 6 dB below P1dB          | high range, model fitted on the extracted core, every corner                                                                     | at least 10  | 13.17     | 15.12                | 15.12   | %    | met (stretch) |
+| **Coils**                    |                                                                                                                                  |              |           |                      |         |      |               |
+| Transformer loss             | coils alone, 2.44 GHz into 50 ohm, schematic, every corner                                                                       | at most 1.2  | 1.114     | 1.131                | 1.173   | dB   | met           |
+| Interstage winding Q         | coils alone, 2.44 GHz, differential, schematic, every corner                                                                     | 9.9 to 10.1  | 10        | 10                   | 10      |      | met           |
+| Primary winding Q            | coils alone, 2.44 GHz, differential, schematic, every corner                                                                     | 9.9 to 10.1  | 10        | 10                   | 10      |      | met           |
+| Secondary winding Q          | coils alone, 2.44 GHz, schematic, every corner                                                                                   | 9.9 to 10.1  | 10        | 10                   | 10      |      | met           |
 
 ## 5 Plots
 
@@ -121,15 +121,15 @@ The drive sweeps of both ranges and the model against its fit points are shown b
 
 ![Figure 1](datasheet/sweep_high.png)
 
-*Figure 1. Output power, transducer gain and PAE against available input power at 2.44 GHz, high range, at tt, ss_hot, ss_cold, ff_cold, ff_hot. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 1eeaae4.*
+*Figure 1. Output power, transducer gain and PAE against available input power at 2.44 GHz, high range, at tt, ss_hot, ss_cold, ff_cold, ff_hot. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 60d811a.*
 
 ![Figure 2](datasheet/sweep_low.png)
 
-*Figure 2. Output power, transducer gain and PAE against available input power at 2.44 GHz, low range, at tt, ss_hot, ss_cold, ff_cold, ff_hot. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 1eeaae4.*
+*Figure 2. Output power, transducer gain and PAE against available input power at 2.44 GHz, low range, at tt, ss_hot, ss_cold, ff_cold, ff_hot. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 60d811a.*
 
 ![Figure 3](datasheet/amam_high.png)
 
-*Figure 3. Transducer gain and output phase against available input power, high range. Lines are the model run from the tables of the model bench, circles the transistor points that the tables were fitted on (extracted core), and stars the CW transistor check at the P1dB drive. Corners tt, ss_hot, ss_cold, ff_cold, ff_hot, from signoff run signoff/ustra.toml, commit 1eeaae4.*
+*Figure 3. Transducer gain and output phase against available input power, high range. Lines are the model run from the tables of the model bench, circles the transistor points that the tables were fitted on (extracted core), and stars the CW transistor check at the P1dB drive. Corners tt, ss_hot, ss_cold, ff_cold, ff_hot, from signoff run signoff/ustra.toml, commit 60d811a.*
 
 ![Figure 4](layout_core.png)
 
@@ -138,13 +138,13 @@ The drive sweeps of both ranges and the model against its fit points are shown b
 ## 6 IMD3
 
 The table compares the IMD3 of the model with that of the transistors, high range, at 6 dBm total output with two
-tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml, commit 1eeaae4. The difference is the model's IMD3 less the
+tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml, commit 60d811a. The difference is the model's IMD3 less the
 transistors'.
 
 | Corner  | Model (dBc) | Transistors (dBc) | Difference (dB) | Transistor view | Transistor run                                             |
 |---------|-------------|-------------------|-----------------|-----------------|------------------------------------------------------------|
-| tt      | -31.12      | -30.95            | -0.17           | extracted core  | make imd3 on a fresh clone at commit 1eeaae4 on 2026-12-22 |
-| ss_hot  | -30.79      | -30.70            | -0.09           | extracted core  | make imd3 on a fresh clone at commit 1eeaae4 on 2026-12-22 |
-| ss_cold | -30.24      | -29.88            | -0.36           | extracted core  | make imd3 on a fresh clone at commit 1eeaae4 on 2026-12-22 |
-| ff_cold | -30.2       | -29.58            | -0.62           | extracted core  | make imd3 on a fresh clone at commit 1eeaae4 on 2026-12-22 |
-| ff_hot  | -35.62      | -35.58            | -0.04           | extracted core  | make imd3 on a fresh clone at commit 1eeaae4 on 2026-12-22 |
+| tt      | -31.17      | -31.05            | -0.12           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
+| ss_hot  | -30.16      | -30.22            | +0.06           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
+| ss_cold | -28.91      | -28.65            | -0.26           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
+| ff_cold | -30.95      | -30.37            | -0.58           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
+| ff_hot  | -37.52      | -37.52            | -0.00           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
