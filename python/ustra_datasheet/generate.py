@@ -95,8 +95,7 @@ def coverage(values, corners):
     samples = {(value.corner, value.sample) for value in values if value.sample is not None}
     parts += [f"{len(samples)} mismatch samples"] if samples else []
     settings = sorted({name for value in values for name in value.changes} - {"high_range"})
-    words = {"lscale": "windings scaled by", "pav_first": "first drive (dBm)", "nsteps": "drive steps"}
-    return parts + [f"{words.get(name, name)} {' and '.join(sorted({value.changes.get(name, '') for value in values}))}"
+    return parts + [f"{sheet.SETTINGS.get(name, name)} {' and '.join(sorted({value.changes.get(name, '') for value in values}))}"
                     for name in settings]
 
 

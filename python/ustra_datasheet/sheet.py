@@ -117,6 +117,9 @@ PARAMETERS = {
 }
 GROUPS = ["High range", "Low range", "Both ranges", "Stability", "Bias", "Stress", "Model", "Coils", "Other"]
 
+# words for a bench setting that a row's conditions name, beside its values
+SETTINGS = {"lscale": "windings scaled by", "pav_first": "first drive (dBm)", "nsteps": "drive steps"}
+
 # limits, every value and the values at tt
 Line = namedtuple("Line", "figure group parameter conditions minimum maximum values typical unit result")
 
