@@ -5,7 +5,7 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_bias.spice
+.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 
 .param high_range=0 vccd=1.8 lscale=1
@@ -16,7 +16,10 @@
 vvdd    vdd   0 {vdd}
 vvccd   vccd  0 {vccd}
 vrange  range 0 {high_range*vccd}
-xbias   vdd vccd 0 range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_switch ustra_bias
+xbias   vdd vccd 0 range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_switch
++       drive_foot main_foot drive_cascode_foot aux_foot ustra_bias
+xrep    0 vg_main vtail vg_drv drive_foot vcas_main main_foot
++       vcas_drv drive_cascode_foot vcas_aux aux_foot ustra_replica
 
 * ---------------------------------------------------------------------------
 * Whole amplifier, quiet 50 ohm source, 1 A into drv_p and out of drv_n
@@ -32,7 +35,7 @@ rsrc2   se2 0 50
 xbalun2 se2 rfin2_p rfin2_n bench_balun
 xgate   rfin2_p rfin2_n rfout2 range vdd vccd 0 0 ustra lscale={lscale}
 rload2  rfout2 0 50
-igate   xgate.xmain.g_n xgate.xmain.g_p dc 0 ac 1
+igate   xgate.xcore.xmain.g_n xgate.xcore.xmain.g_p dc 0 ac 1
 
 * ---------------------------------------------------------------------------
 * Each block alone
@@ -69,7 +72,7 @@ run
 * the differential voltage shows.
 let omega = 2*pi*frequency
 let y_total  = 2/(v(xdut.drv_p) - v(xdut.drv_n))
-let y_gate   = 2/(v(xgate.xmain.g_p) - v(xgate.xmain.g_n))
+let y_gate   = 2/(v(xgate.xcore.xmain.g_p) - v(xgate.xcore.xmain.g_n))
 let y_driver = 2/(v(ddrv_p) - v(ddrv_n))
 let y_main   = 2/(v(gmain_p) - v(gmain_n))
 let y_aux    = 2/(v(gaux_p) - v(gaux_n))

@@ -5,7 +5,7 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_bias.spice
+.include spice/ustra_core.spice
 
 .param high_range=1 vccd=1.8
 
@@ -27,9 +27,9 @@ vvss_aux vss_aux 0 0
 rload   rfout 0 50
 
 .tran 10n 7u uic
-.save i(vvdd) i(vvccd) i(vvss_aux) v(xdut.vg_drv) v(xdut.vtail) v(xdut.vcas_drv) v(xdut.vg_main)
-+ v(xdut.vcas_main) v(xdut.vg_aux) v(xdut.vcas_aux) v(xdut.load_on)
-+ v(xdut.xdrv.d_p) v(xdut.xmain.d_p) v(xdut.xaux.d_p) v(xdut.xdrv.tail)
+.save i(vvdd) i(vvccd) i(vvss_aux) v(xdut.xcore.vg_drv) v(xdut.xcore.vtail) v(xdut.xcore.vcas_drv) v(xdut.xcore.vg_main)
++ v(xdut.xcore.vcas_main) v(xdut.xcore.vg_aux) v(xdut.xcore.vcas_aux) v(xdut.xcore.load_on)
++ v(xdut.xcore.xdrv.d_p) v(xdut.xcore.xmain.d_p) v(xdut.xcore.xaux.d_p) v(xdut.xcore.xdrv.tail)
 
 .control
 set num_threads=1
@@ -42,28 +42,28 @@ let iaux_idle_ua = 1e6*iaux_avg
 print iq_ma iaux_idle_ua
 
 * bias nodes just before RANGE flips
-meas tran vg_drv_v    find v(xdut.vg_drv)    at=4u
-meas tran vtail_v     find v(xdut.vtail)     at=4u
-meas tran vcas_drv_v  find v(xdut.vcas_drv)  at=4u
-meas tran vg_main_v   find v(xdut.vg_main)   at=4u
-meas tran vcas_main_v find v(xdut.vcas_main) at=4u
-meas tran vg_aux_v    find v(xdut.vg_aux)    at=4u
-meas tran vcas_aux_v  find v(xdut.vcas_aux)  at=4u
-meas tran load_on_v   find v(xdut.load_on)   at=4u
-meas tran drv_cs_drain_v  find v(xdut.xdrv.d_p)  at=4u
-meas tran main_cs_drain_v find v(xdut.xmain.d_p) at=4u
-meas tran aux_cs_drain_v  find v(xdut.xaux.d_p)  at=4u
-meas tran drv_tail_v      find v(xdut.xdrv.tail)  at=4u
+meas tran vg_drv_v    find v(xdut.xcore.vg_drv)    at=4u
+meas tran vtail_v     find v(xdut.xcore.vtail)     at=4u
+meas tran vcas_drv_v  find v(xdut.xcore.vcas_drv)  at=4u
+meas tran vg_main_v   find v(xdut.xcore.vg_main)   at=4u
+meas tran vcas_main_v find v(xdut.xcore.vcas_main) at=4u
+meas tran vg_aux_v    find v(xdut.xcore.vg_aux)    at=4u
+meas tran vcas_aux_v  find v(xdut.xcore.vcas_aux)  at=4u
+meas tran load_on_v   find v(xdut.xcore.load_on)   at=4u
+meas tran drv_cs_drain_v  find v(xdut.xcore.xdrv.d_p)  at=4u
+meas tran main_cs_drain_v find v(xdut.xcore.xmain.d_p) at=4u
+meas tran aux_cs_drain_v  find v(xdut.xcore.xaux.d_p)  at=4u
+meas tran drv_tail_v      find v(xdut.xcore.xdrv.tail)  at=4u
 
 * settling: worst bias error 1 us after the supplies are up and 1 us after
 * RANGE flips, each against its settled value, in mV
 let settle_mv = 0
 let range_settle_mv = 0
 foreach node vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux
-  meas tran power_up find v(xdut.$node) at=2u
-  meas tran before   find v(xdut.$node) at=4u
-  meas tran flipped  find v(xdut.$node) at=5u
-  meas tran after    find v(xdut.$node) at=7u
+  meas tran power_up find v(xdut.xcore.$node) at=2u
+  meas tran before   find v(xdut.xcore.$node) at=4u
+  meas tran flipped  find v(xdut.xcore.$node) at=5u
+  meas tran after    find v(xdut.xcore.$node) at=7u
   let error_mv = 1000*abs(power_up - before)
   let settle_mv = (settle_mv + error_mv + abs(settle_mv - error_mv))/2
   let error_mv = 1000*abs(flipped - after)

@@ -5,7 +5,7 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_bias.spice
+.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 .include benches/bench_package.spice
 

@@ -5,7 +5,7 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_bias.spice
+.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 
 .param high_range=1 vccd=1.8 lscale=1
@@ -55,36 +55,36 @@ set drv_p      = xdut.drv_p
 set drv_n      = xdut.drv_n
 set pa_p       = xdut.pa_p
 set pa_n       = xdut.pa_n
-set vg_drv     = xdut.vg_drv
-set vg_main    = xdut.vg_main
-set vtail      = xdut.vtail
-set load_on    = xdut.load_on
-set drive_foot = xdut.xbias.drive_foot
-set tail_drain = xdut.xbias.xreplica.tail_drain
-set drv_g_p    = xdut.xdrv.g_p
-set drv_g_n    = xdut.xdrv.g_n
-set drv_d_p    = xdut.xdrv.d_p
-set drv_d_n    = xdut.xdrv.d_n
-set drv_tail   = xdut.xdrv.tail
-set drv_vcas   = xdut.xdrv.vcas_l
-set drv_sw_p   = xdut.xdrv.sw_p
-set drv_sw_n   = xdut.xdrv.sw_n
-set main_g_p   = xdut.xmain.g_p
-set main_g_n   = xdut.xmain.g_n
-set main_d_p   = xdut.xmain.d_p
-set main_d_n   = xdut.xmain.d_n
-set main_vcas  = xdut.xmain.vcas_l
-set aux_g_p    = xdut.xaux.g_p
-set aux_g_n    = xdut.xaux.g_n
-set aux_d_p    = xdut.xaux.d_p
-set aux_d_n    = xdut.xaux.d_n
-set aux_vcas   = xdut.xaux.vcas_l
-set vcas_main  = xdut.vcas_main
-set vcas_drv   = xdut.vcas_drv
-set vcas_aux   = xdut.vcas_aux
-set foot_main  = xdut.xbias.cascode_main_source
-set foot_drv   = xdut.xbias.cascode_drive_source
-set foot_aux   = xdut.xbias.cascode_aux_source
+set vg_drv     = xdut.xcore.vg_drv
+set vg_main    = xdut.xcore.vg_main
+set vtail      = xdut.xcore.vtail
+set load_on    = xdut.xcore.load_on
+set drive_foot = xdut.xcore.drive_foot
+set tail_drain = xdut.xcore.xreplica.tail_drain
+set drv_g_p    = xdut.xcore.xdrv.g_p
+set drv_g_n    = xdut.xcore.xdrv.g_n
+set drv_d_p    = xdut.xcore.xdrv.d_p
+set drv_d_n    = xdut.xcore.xdrv.d_n
+set drv_tail   = xdut.xcore.xdrv.tail
+set drv_vcas   = xdut.xcore.xdrv.vcas_l
+set drv_sw_p   = xdut.xcore.xdrv.sw_p
+set drv_sw_n   = xdut.xcore.xdrv.sw_n
+set main_g_p   = xdut.xcore.xmain.g_p
+set main_g_n   = xdut.xcore.xmain.g_n
+set main_d_p   = xdut.xcore.xmain.d_p
+set main_d_n   = xdut.xcore.xmain.d_n
+set main_vcas  = xdut.xcore.xmain.vcas_l
+set aux_g_p    = xdut.xcore.xaux.g_p
+set aux_g_n    = xdut.xcore.xaux.g_n
+set aux_d_p    = xdut.xcore.xaux.d_p
+set aux_d_n    = xdut.xcore.xaux.d_n
+set aux_vcas   = xdut.xcore.xaux.vcas_l
+set vcas_main  = xdut.xcore.vcas_main
+set vcas_drv   = xdut.xcore.vcas_drv
+set vcas_aux   = xdut.xcore.vcas_aux
+set foot_main  = xdut.xcore.cascode_main_source
+set foot_drv   = xdut.xcore.cascode_drive_source
+set foot_aux   = xdut.xcore.cascode_aux_source
 
 * gate, drain, source and bulk of every nfet_01v8
 set nfet_01v8 = ( $drv_g_p    $drv_d_p    $drv_tail   vss      )

@@ -3,8 +3,11 @@
 * ============================================================================
 
 * vccd is not used inside. RANGE only drives a thick-oxide gate, so no
-* vccd-side logic is needed.
+* vccd-side logic is needed. The replica fingers sit beside the main array in
+* ustra_core, and their nets come in on the last four ports and on the gate
+* and cascode outputs.
 .subckt ustra_bias vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_on
++ drive_foot cascode_main_source cascode_drive_source cascode_aux_source
 
 * ----------------------------------------------------------------------------
 * Range level shifter
@@ -95,12 +98,6 @@ XMcascode_aux          vcas_aux             mirror_cascode vdd                 v
 XMfoot_main            cascode_main_source  mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=40    l=2   nf=10 ad=5.8   as=6.96   pd=41.45   ps=49.74
 * about 30 uA, same
 XMfoot_drive           cascode_drive_source mirror_cascode vdd                 vdd sky130_fd_pr__pfet_g5v0d10v5 w=60   l=2   nf=12 ad=8.7   as=10.15    pd=61.74 ps=72.03
-
-* ----------------------------------------------------------------------------
-* Replica
-* ----------------------------------------------------------------------------
-Xreplica vss vg_main vtail vg_drv drive_foot vcas_main cascode_main_source
-+ vcas_drv cascode_drive_source vcas_aux cascode_aux_source ustra_replica
 
 * ----------------------------------------------------------------------------
 * Driver tail node

@@ -71,9 +71,4 @@ xcap22  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcap23  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcap24  vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cw_vdd  vdd vss 200f
-
 .ends ustra_supply
