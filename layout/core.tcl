@@ -52,6 +52,7 @@ proc tag {name layer x y {port 0}} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer
     if {$port} {port make $port}
+    set ::label([cellname list self],$name) [list [grid [X $x]] [grid $y] $layer]
 }
 
 # generator device centred on (x, y), returning its guard ring's centre line
@@ -622,31 +623,206 @@ proc replica {} {
 }
 
 # ----------------------------------------------------------------------------
-# Assembly for the picture
+# Assembly, ustra_core
 # ----------------------------------------------------------------------------
-# Driver, replica level with the main stage's common-source pair, main stage
-# and auxiliary stage, side by side.
+# Driver, main stage and auxiliary stage stand on one axis (x = 0). The
+# replica stands west of the main stage, level with its common-source array.
+# Further west are a vss trunk, a routing channel and the bias generator;
+# the supply bank lies to the east, where its vss strap is the east trunk. The
+# interstage coil attaches on the south edge (drv_p, drv_n), the combining
+# transformer on the north edge (pa_p, pa_n). Channel verticals run on
+# metal3 and horizontals on metal4; drv, pa, vss and vss_aux straps use metal5.
 
-# place a cell with its lower-left corner at (x, y), or centred on y when
-# asked; returns the right edge
-proc place {cell x y {centre 0}} {
+set main_y    138.0
+set aux_y     250.0
+set top_y     362.3
+set replica_x -131.5
+set replica_y [expr {$main_y + 82.8}]
+set trunk     -148.0
+set channel   -152.0
+set supply_x  124.0
+
+# place a cell with its own origin at (x, y) under the instance name given
+proc put {cell name x y} {
+    load $cell
+    select top cell
+    lassign [box values] lx1 ly1
+    load ustra_core
     box 0 0 0 0
     set instance [getcell $cell]
     select cell $instance
-    lassign [instance list abutment $instance] x1 y1 x2 y2
-    set dy [expr {$centre ? $y - ($y1 + $y2) * 0.0025 : $y - $y1 * 0.005}]
-    move e [grid [expr {$x - $x1 * 0.005}]]um
-    move n [grid $dy]um
+    lassign [instance list abutment $instance] x1 y1
+    move e [grid [expr {$x - ($x1 - $lx1) * 0.005}]]um
+    move n [grid [expr {$y - ($y1 - $ly1) * 0.005}]]um
+    identify $name
     select clear
-    return [expr {$x + ($x2 - $x1) * 0.005}]
+}
+
+# position of a labelled net of a placed cell
+proc net_x {cell net x0} {expr {$x0 + [lindex $::label($cell,$net) 0]}}
+proc net_y {cell net y0} {expr {$y0 + [lindex $::label($cell,$net) 1]}}
+
+# via2 at a replica port, and a metal3 riser to its fan-out row
+proc riser {x y row} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$row + 0.25}]
+    rect via3 [expr {$x - 0.1}] [expr {$row - 0.1}] [expr {$x + 0.1}] [expr {$row + 0.1}]
+    rect metal4 [expr {$x - 0.2}] [expr {$row - 0.25}] [expr {$x + 0.2}] [expr {$row + 0.25}]
+}
+
+# metal4 run from the channel at x to the east end at (x_end, y), joined to
+# the channel vertical by via3
+proc feed {x y x_end} {
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] $x_end [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# lead on metal2 from a stage's bias terminal at (x, y) west past the stage's
+# outer vss strap, then up to metal4 outside the stage
+proc stage_lead {x y} {
+    rect metal2 -92.4 [expr {$y - 0.4}] $x [expr {$y + 0.4}]
+    rect via2 -92.1 [expr {$y - 0.1}] -91.9 [expr {$y + 0.1}]
+    rect metal3 -97.0 [expr {$y - 0.3}] -91.7 [expr {$y + 0.3}]
+    rect via3 -96.7 [expr {$y - 0.1}] -96.5 [expr {$y + 0.1}]
 }
 
 proc assembly {} {
+    global main_y aux_y top_y replica_x replica_y trunk channel supply_x
     load ustra_core
-    set x [place ustra_driver 0 0]
-    set x [place ustra_replica [expr {$x + 10}] $::cs_row 1]
-    set x [place ustra_main [expr {$x + 10}] 0]
-    place ustra_aux [expr {$x + 10}] 0
+    put ustra_driver  xdrv     0 0
+    put ustra_main    xmain    0 $main_y
+    put ustra_aux     xaux     0 $aux_y
+    put ustra_replica xreplica $replica_x $replica_y
+    load ustra_core
+    set ::flip 1
+
+    # auxiliary substrate, apart from vss
+    rect isosub -96.5 [expr {$aux_y - 2.0}] 96.5 [expr {$aux_y + 110.9}]
+
+    foreach side {p n} sign {1 -1} drv_port {3 4} pa_port {5 6} rfin_port {1 2} {
+        set ::flip $sign
+
+        # drv strap from the south edge past the driver collector to the
+        # main and auxiliary drv buses
+        rect metal4 -88.0 71.6 -25.0 76.0
+        rect metal5 -88.0 0 -82.5 [expr {$aux_y + 42.8}]
+        rect via4 -87.6 72.0 -82.9 75.6
+        foreach y0 [list $main_y $aux_y] {
+            rect via4 -87.6 [expr {$y0 + 41.0}] -82.9 [expr {$y0 + 42.6}]
+        }
+        tag drv_$side metal5 -85.25 0.5 $drv_port
+
+        # input on the south edge
+        rect metal4 -30.7 0 -29.9 17.8
+        tag rfin_$side metal4 -30.3 0.5 $rfin_port
+
+        # pa collectors of both stages to one strap, out on the north edge
+        foreach y0 [list $main_y $aux_y] {
+            rect {metal3 metal4} -104.0 [expr {$y0 + 101.1}] -80.0 [expr {$y0 + 108.7}]
+            rect via3 -103.6 [expr {$y0 + 101.5}] -94.4 [expr {$y0 + 108.3}]
+            rect via4 -103.6 [expr {$y0 + 101.5}] -94.4 [expr {$y0 + 108.3}]
+        }
+        rect metal5 -104.0 [expr {$main_y + 101.1}] -94.0 $top_y
+        tag pa_$side metal5 -99.0 [expr {$top_y - 1.0}] $pa_port
+
+    }
+    set ::flip 1
+
+    # west vss trunk
+    rect metal5 $trunk 0 [expr {$trunk + 12.0}] $top_y
+    tag vss metal5 [expr {$trunk + 6.0}] 0.5 10
+    tag vss metal5 [expr {$trunk + 6.0}] [expr {$top_y - 1.0}]
+
+    # driver vdd rail east to the supply bank's vdd strap
+    rect metal4 40.0 133.0 93.4 134.6
+    rect via4 40.4 133.2 51.6 134.4
+    rect via4 91.0 133.2 93.0 134.4
+    rect metal5 90.5 132.9 [expr {$supply_x + 12.0}] 134.7
+
+    # vss bands over the driver and main vss buses, out to both trunks
+    set east [expr {$supply_x + 12.0}]
+    rect metal4 $trunk 34.9 $east 37.0
+    rect via3 -59.5 35.1 59.5 36.8
+    rect via4 [expr {$trunk + 0.4}] 35.3 [expr {$trunk + 11.6}] 36.6
+    set y [expr {$main_y + 73.3}]
+    rect metal4 $trunk $y $east [expr {$y + 3.4}]
+    rect via3 -93.0 [expr {$y + 0.2}] 93.0 [expr {$y + 3.2}]
+    rect via4 [expr {$trunk + 0.4}] [expr {$y + 0.4}] [expr {$trunk + 11.6}] [expr {$y + 3.0}]
+
+    # replica vss rail up to the main vss band
+    set y [expr {$replica_y - 7.25}]
+    rect metal3 [expr {$replica_x - 1.5}] [expr {$y - 0.55}] [expr {$replica_x + 35.5}] [expr {$y + 0.55}]
+    rect via2 [expr {$replica_x - 1.3}] [expr {$y - 0.35}] [expr {$replica_x + 35.3}] [expr {$y + 0.35}]
+    rect via3 [expr {$replica_x - 1.3}] [expr {$y - 0.35}] [expr {$replica_x + 35.3}] [expr {$y + 0.35}]
+
+    # vss_aux band over the auxiliary vss bus, out on the axis to the north edge
+    set y [expr {$aux_y + 73.3}]
+    rect metal4 -93.0 $y 93.0 [expr {$y + 3.4}]
+    rect via3 -93.0 [expr {$y + 0.2}] 93.0 [expr {$y + 3.2}]
+    rect metal5 -3.0 $y 3.0 $top_y
+    rect via4 -2.6 [expr {$y + 0.4}] 2.6 [expr {$y + 3.0}]
+    tag vss_aux metal5 0 [expr {$top_y - 1.0}] 11
+
+    # bias leads of the driver and both power stages
+    stack 1 3 -20.73 40.45 -20.33 41.15
+    rect metal3 -61.0 40.5 -20.33 41.1
+    stack 1 3 -9.2 56.95 -8.8 57.65
+    rect metal3 -61.0 57.0 -8.8 57.6
+    rect metal1 -0.2 118.75 0.2 119.35
+    stack 1 3 -0.2 118.8 0.2 119.3
+    rect metal3 -61.0 118.75 -0.2 119.35
+    foreach y [list 40.8 57.3 119.05] {rect via3 -60.7 [expr {$y - 0.1}] -60.5 [expr {$y + 0.1}]}
+    rect metal2 -62.5 0 -56.0 1.0
+    stack 2 4 -62.3 0.2 -61.7 0.8
+    rect metal4 -62.5 0 -61.5 6.6
+    foreach y0 [list $main_y $aux_y] {
+        stage_lead -1.8 [expr {$y0 + 52.0}]
+        stack 1 2 35.35 [expr {$y0 + 30.9}] 35.75 [expr {$y0 + 31.7}]
+        stage_lead 35.75 [expr {$y0 + 31.3}]
+    }
+
+    # replica ports, each up on metal3 to its own fan-out row
+    set rows {}
+    set row [expr {$main_y + 89.5}]
+    foreach net {cascode_main_source vcas_main cascode_drive_source vcas_drv cascode_aux_source
+                 vcas_aux vg_main drive_foot vg_drv vtail} {
+        set x [net_x ustra_replica $net $replica_x]
+        set y [net_y ustra_replica $net $replica_y]
+        if {$net eq "vg_drv"} {
+            stack 1 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+        riser $x $y $row
+        rect metal4 [expr {$channel - 20.0}] [expr {$row - 0.25}] $x [expr {$row + 0.25}]
+        dict set rows $net $row
+        set row [expr {$row + 1.0}]
+    }
+    set ::replica_rows $rows
+    set ::stage_feeds [dict create \
+        vg_drv    [list 6.0 -61.5] \
+        vtail     [list 40.8 -60.4] \
+        vcas_drv  [list 57.3 -60.4] \
+        load_on   [list 119.05 -60.4] \
+        vcas_main [list [expr {$main_y + 31.3}] -96.4] \
+        vg_main   [list [expr {$main_y + 52.0}] -96.4] \
+        vcas_aux  [list [expr {$aux_y + 31.3}] -96.4] \
+        vg_aux    [list [expr {$aux_y + 52.0}] -96.4]]
+    foreach net [dict keys $::stage_feeds] {
+        lassign [dict get $::stage_feeds $net] y x_end
+        rect metal4 [expr {$channel - 20.0}] [expr {$y - 0.3}] $x_end [expr {$y + 0.3}]
+    }
+
+    # north vdd line, down to the supply bank on metal5
+    rect metal4 [expr {$channel - 20.0}] [expr {$top_y - 3.0}] 122.0 $top_y
+    rect via4 111.0 [expr {$top_y - 2.6}] 121.0 [expr {$top_y - 0.4}]
+    rect metal5 110.0 320.0 [expr {$supply_x + 2.0}] $top_y
+    tag vdd metal4 -60.0 [expr {$top_y - 1.5}] 8
+
+    # supply bank, its west straps the east vss trunk and the vdd feed
+    if {[llength [info procs supply]]} {
+        put ustra_supply xsupply $supply_x 0
+        tag vss metal4 [expr {$supply_x + 6.0}] 0.5
+    }
+
     select top cell
     gds write ustra_core.gds
 }
@@ -662,6 +838,7 @@ if {[catch {
     driver
     replica
     assembly
+    foreach key [lsort [array names ::label]] {puts "LABEL $key $::label($key)"}
     writeall force
 }]} {
     puts stderr "core.tcl: $::errorInfo"
