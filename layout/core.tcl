@@ -622,6 +622,82 @@ proc replica {} {
 }
 
 # ----------------------------------------------------------------------------
+# Supply bank, ustra_supply
+# ----------------------------------------------------------------------------
+# Five columns of MIM units, damped and plain rows in turn, east of the vss
+# strap (metal3 and metal4) and the vdd strap (metal5) on the west edge. Twelve
+# rows of 30 um plates would not fit the 365 um of the stage stack. vdd comes
+# down from a metal5 sheet over the whole bank onto every top plate. A plain
+# row's bottom plates are joined by one metal3 sheet that runs into the strap.
+# Each damper sits under its own plate: the near end goes on metal2 to a via2
+# in the bottom plate's contact margin, the far end and the guard ring on a
+# metal2 ribbon under the row that runs into the strap.
+
+proc supply {} {
+    load ustra_supply
+    set ::flip 1
+
+    set strap   12.0
+    set first   28.5
+    set pitch   33.2
+    set base    16.0
+    set rise    32.5
+    set rows    10
+    set columns 5
+    set plate   30
+    set units   24
+    set east    [expr {$first + ($columns - 1) * $pitch + $plate / 2.0 + 1.66}]
+    set height  [expr {2 * $base + ($rows - 1) * $rise}]
+
+    # straps and the vdd sheet
+    rect {metal3 metal4} 0 0 $strap $height
+    rect via3 0.5 0.5 [expr {$strap - 0.5}] [expr {$height - 0.5}]
+    rect metal5 0 0 $east $height
+    tag vdd metal5 [expr {$strap / 2.0}] [expr {$height / 2.0}] 1
+    tag vss metal4 [expr {$strap / 2.0}] [expr {$height / 2.0}] 2
+    set ::pin(ustra_supply,vdd) [list 0 0 $strap [grid $height] metal5]
+    set ::pin(ustra_supply,vss) [list 0 0 $strap [grid $height] metal4]
+
+    set placed(damped) 0
+    set placed(plain)  0
+    for {set row 0} {$row < $rows} {incr row} {
+        set kind [expr {$row % 2 ? "plain" : "damped"}]
+        set cy [expr {$base + $row * $rise}]
+        set row_end $strap
+
+        for {set column 0} {$column < $columns && $placed($kind) < $units} {incr column} {
+            incr placed($kind)
+            set cx [expr {$first + $column * $pitch}]
+            mim xc$kind $cx $cy $plate
+            rect via4 [expr {$cx - 14.4}] [expr {$cy - 14.4}] [expr {$cx + 14.4}] [expr {$cy + 14.4}]
+            set row_end [expr {$cx + $plate / 2.0 + 1.66}]
+            if {$kind eq "plain"} continue
+
+            # damper, near end up to the bottom plate
+            set rx [expr {$cx + 10.5}]
+            set ry [expr {$cy - 1.0}]
+            poly_resistor xrdamp $rx $ry 5.73 0.51
+            rect via1 [expr {$rx - 2.6}] [expr {$ry + 0.4}] [expr {$rx + 2.6}] [expr {$ry + 2.1}]
+            rect metal2 [expr {$rx - 2.7}] [expr {$ry + 0.3}] [expr {$cx + 16.54}] [expr {$ry + 2.2}]
+            rect via2 [expr {$cx + 15.95}] [expr {$ry + 0.4}] [expr {$cx + 16.45}] [expr {$ry + 2.1}]
+
+            # far end and guard ring down to the ribbon
+            rect via1 [expr {$rx - 2.6}] [expr {$ry - 2.1}] [expr {$rx + 2.6}] [expr {$ry - 0.4}]
+            stack 0 1 [expr {$rx - 2.5}] [expr {$ry - 2.985}] [expr {$rx + 2.5}] [expr {$ry - 2.815}]
+            rect metal1 [expr {$rx - 2.5}] [expr {$ry - 3.0}] [expr {$rx + 2.5}] [expr {$ry - 2.0}]
+            set row_end [expr {$rx + 2.7}]
+        }
+
+        if {$kind eq "plain"} {
+            rect metal3 0 [expr {$cy - 15.2}] $row_end [expr {$cy + 15.2}]
+        } else {
+            rect metal2 0 [expr {$cy - 14.0}] $row_end [expr {$cy - 1.3}]
+            rect via2 0.5 [expr {$cy - 13.6}] [expr {$strap - 0.5}] [expr {$cy - 1.7}]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Assembly for the picture
 # ----------------------------------------------------------------------------
 # Driver, replica level with the main stage's common-source pair, main stage
@@ -661,6 +737,7 @@ if {[catch {
     power_stage ustra_aux vg_aux vcas_aux 26
     driver
     replica
+    supply
     assembly
     writeall force
 }]} {

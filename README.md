@@ -25,8 +25,10 @@ Each block is one hand-written SPICE subcircuit in `spice/`. The driver,
 the main and auxiliary stages and the replica are drawn by `layout/core.tcl`
 from the kit's Magic device generators and are simulated from their
 extraction. The coils and the transformer are lumped coupled inductors with
-a Q of 10 at 2.44 GHz and stay outside the drawn core, as do the bias
-generator and the vdd decoupling.
+a Q of 10 at 2.44 GHz and stay outside the drawn core, as does the bias
+generator. The vdd decoupling is drawn as well and is checked alone in
+`signoff/core.toml`, but the benches of the specification still simulate its
+schematic.
 
 ## 2 Ports
 
