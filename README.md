@@ -97,11 +97,13 @@ sign-off, `make crossings` holds every row at the four crossing corners
 ## 5 Use
 
 The project needs ngspice, Magic, Icarus Verilog, Verilator (lint only),
-Python 3 (the Makefile makes its own virtual environment in build/venv with
-numpy, pytest and matplotlib) and the machine's sign-off command `signoff`, which judges every row of the specification over
-the corners and checks the drawn core. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`, which `make check` prints.
+xschem (symbol test only), Python 3 (the Makefile makes its own virtual
+environment in build/venv with numpy, pytest and matplotlib) and the
+machine's sign-off command `signoff`, which judges every row of the
+specification over the corners and checks the drawn core. Only a last line
+of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, which
+`make check` prints.
 
 Run the main job, the high-range drive sweep at the typical corner on the
 extracted core, which prints the step table and the figures. Like every
@@ -134,6 +136,28 @@ one table per range and corner. An SoC team instantiates it with its
 `TABLE` parameter set to one of the files in model/tables. Its equations,
 fit and results are in the record of the complex-envelope model.
 
+### 5.1 Schematic symbols
+
+The xschem symbols `xschem/ustra.sym` and `xschem/ustra_core.sym` place
+Ustra in an SoC schematic, either whole or as its core alone with the
+windings drawn outside. Each symbol netlists its pins in the order of the
+`.subckt` line in `spice/`, and the `ustra` symbol passes `lscale` (1 by
+default). Only the instance line is written, so the SoC netlist must include
+the decks of spice/ and the kit's models itself.
+
+The pins are placed on the symbols as listed below.
+
+| Side | ustra | ustra_core |
+|---|---|---|
+| Left | rfin_p, rfin_n, range, vccd | rfin_p, rfin_n, range, vccd |
+| Right | rfout | drv_p, drv_n, pa_p, pa_n |
+| Top | vdd | vdd |
+| Bottom | vss, vss_aux | vss, vss_aux |
+
+`make test` compares the pins of both symbols with the `.subckt` lines, then
+netlists `tests/cases/symbol/ustra_symbols.sch` with xschem and compares the
+node order of each instance line with its `.subckt` line.
+
 ## 6 Layout of the repository
 
 | Folder | Contents |
@@ -141,11 +165,12 @@ fit and results are in the record of the complex-envelope model.
 | spice/ | One subcircuit a block |
 | layout/ | Magic script of the drawn core and the script of its picture |
 | benches/ | ngspice decks named after the benches of the configurations |
+| xschem/ | Symbols of ustra and ustra_core |
 | python/ustra_measure/ | Tone, P1dB, PAE, AM-AM and IMD3 measurements in numpy |
 | python/ustra_model/ | The model's fit, its Icarus runs and the two-tone command |
 | python/ustra_datasheet/ | The datasheet generator |
 | model/ | The SystemVerilog model, its testbench and the generated tables |
-| tests/ | pytest tests of the measurements, and the planted faults in tests/cases/faults |
+| tests/ | pytest tests of the measurements and the symbols, the planted faults in tests/cases/faults and the symbol schematic in tests/cases/symbol |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | sweeps/ | Configurations of the runs outside sign-off |
 | doc/ | Design review table, records of the runs outside sign-off, notes on design failures, the picture of the core |
