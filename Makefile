@@ -157,6 +157,7 @@ layout:
 core: venv
 	$(MAKE) layout
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/ustra_core.toml
 	$(MAKE) typical RANGE=high
 
 # ----------------------------------------------------------------------------

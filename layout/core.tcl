@@ -858,7 +858,7 @@ proc assembly {} {
     }
 
     # replica ports, each up on metal3 to its own fan-out row
-    set rows {}
+    set feeds {}
     set row [expr {$main_y + 89.5}]
     foreach net {cascode_main_source vcas_main cascode_drive_source vcas_drv cascode_aux_source
                  vcas_aux vg_main drive_foot vg_drv vtail} {
@@ -868,27 +868,61 @@ proc assembly {} {
             stack 1 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
         riser $x $y $row
-        rect metal4 [expr {$channel - 20.0}] [expr {$row - 0.25}] $x [expr {$row + 0.25}]
-        dict set rows $net $row
+        lappend feeds [list $net $row [expr {$x + 0.2}]]
         set row [expr {$row + 1.0}]
     }
-    set ::replica_rows $rows
-    set ::stage_feeds [dict create \
-        vg_drv    [list 6.0 -61.5] \
-        vtail     [list 40.8 -60.4] \
-        vcas_drv  [list 57.3 -60.4] \
-        load_on   [list 119.05 -60.4] \
-        vcas_main [list [expr {$main_y + 31.3}] -96.4] \
-        vg_main   [list [expr {$main_y + 52.0}] -96.4] \
-        vcas_aux  [list [expr {$aux_y + 31.3}] -96.4] \
-        vg_aux    [list [expr {$aux_y + 52.0}] -96.4]]
-    foreach net [dict keys $::stage_feeds] {
-        lassign [dict get $::stage_feeds $net] y x_end
-        rect metal4 [expr {$channel - 20.0}] [expr {$y - 0.3}] $x_end [expr {$y + 0.3}]
+
+    # bias feeds of the stages: net, height and east end of each run
+    lappend feeds \
+        [list vg_drv    6.0                      -61.5] \
+        [list vtail     40.8                     -60.4] \
+        [list vcas_drv  57.3                     -60.4] \
+        [list load_on   119.05                   -60.4] \
+        [list vcas_main [expr {$main_y + 31.3}]  -96.4] \
+        [list vg_main   [expr {$main_y + 52.0}]  -96.4] \
+        [list vcas_aux  [expr {$aux_y + 31.3}]   -96.4] \
+        [list vg_aux    [expr {$aux_y + 52.0}]   -96.4]
+
+    # bias generator west of the channel, its vdd rail on the north edge
+    set nets {vg_drv vtail vcas_drv load_on vg_main vcas_main vg_aux vcas_aux
+              drive_foot cascode_main_source cascode_drive_source cascode_aux_source}
+    set bias_east [expr {$channel - 1.5 * [llength $nets] - 3.0}]
+    if {[llength [info procs bias]]} {
+        load ustra_bias
+        select top cell
+        lassign [box values] bx1 by1 bx2 by2
+        set bias_x [expr {$bias_east - $bx2 * 0.005}]
+        set bias_y [expr {$top_y - $by2 * 0.005}]
+        put ustra_bias xbias $bias_x $bias_y
+        load ustra_core
+    }
+
+    # channel, one metal3 vertical a net, metal4 runs east to each load and
+    # west to the bias generator's pad
+    set x [expr {$channel - 1.0}]
+    foreach net $nets {
+        set ys {}
+        foreach feed $feeds {
+            lassign $feed name y x_end
+            if {$name ne $net} continue
+            rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] $x_end [expr {$y + 0.3}]
+            rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            lappend ys $y
+        }
+        if {[info exists ::pin(ustra_bias,$net)]} {
+            lassign $::pin(ustra_bias,$net) px1 py1 px2 py2
+            set y [expr {$bias_y + ($py1 + $py2) / 2.0}]
+            rect metal4 [expr {$bias_x + $px1}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            lappend ys $y
+        }
+        set ys [lsort -real $ys]
+        rect metal3 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
+        set x [expr {$x - 1.5}]
     }
 
     # north vdd line, down to the supply bank on metal5
-    rect metal4 [expr {$channel - 20.0}] [expr {$top_y - 3.0}] 122.0 $top_y
+    rect metal4 [expr {$bias_east - 1.0}] [expr {$top_y - 3.0}] 122.0 $top_y
     rect via4 111.0 [expr {$top_y - 2.6}] 121.0 [expr {$top_y - 0.4}]
     rect metal5 110.0 320.0 [expr {$supply_x + 2.0}] $top_y
     tag vdd metal4 -60.0 [expr {$top_y - 1.5}] 8
@@ -899,7 +933,10 @@ proc assembly {} {
         tag vss metal4 [expr {$supply_x + 6.0}] 0.5
     }
 
+    # abstract for the integrator, every shape but the pins hidden
     select top cell
+    property LEFclass BLOCK
+    lef write ustra_core.lef -hide
     gds write ustra_core.gds
 }
 
@@ -915,7 +952,6 @@ if {[catch {
     replica
     supply
     assembly
-    foreach key [lsort [array names ::label]] {puts "LABEL $key $::label($key)"}
     writeall force
 }]} {
     puts stderr "core.tcl: $::errorInfo"
