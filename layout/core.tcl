@@ -60,6 +60,18 @@ proc device {kind name x y turn args} {
     # instance name gets a serial number
     set name ${name}_[incr ::serial]
     box 0 0 0 0
+    # The generator names its cell by a short hash of the parameters and
+    # draws into a cell of that name if one exists. Two devices whose hashes
+    # collide would share one cell, so a spare key moves the hash.
+    set spare 0
+    while {1} {
+        set wanted [magic::gencell_defaults $kind sky130 [dict create {*}$args]]
+        set wanted [dict merge [sky130::${kind}_defaults] $wanted]
+        catch {set wanted [sky130::${kind}_check $wanted]}
+        set cell ${kind}_[magic::get_gencell_hash $wanted]
+        if {[cellname list exists $cell] eq "0" || [cellname list property $cell parameters] eq $wanted} break
+        lappend args spare [incr spare]
+    }
     magic::gencell sky130::$kind $name {*}$args
     select cell $name
     if {$turn == 90} {clockwise 90}
@@ -166,9 +178,9 @@ proc mim {name x y size {turn 0}} {
     device sky130_fd_pr__cap_mim_m3_1 $name $x $y $turn w $size l $size
 }
 
-proc poly_resistor {name x y width l {count 1}} {
+proc poly_resistor {name x y width l {count 1} args} {
     set kind sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
-    device $kind $name $x $y 0 w $width l $l nx $count
+    device $kind $name $x $y 0 w $width l $l nx $count {*}$args
 }
 
 # resistor terminal pad above (1) or below (-1)
@@ -622,6 +634,811 @@ proc replica {} {
 }
 
 # ----------------------------------------------------------------------------
+# Bias generator, ustra_bias
+# ----------------------------------------------------------------------------
+# The cell is drawn lying down and turned a quarter turn counter-clockwise at
+# the end. Here x runs from the south (vss) edge to the north (vdd) edge and
+# y from the east edge, where the outputs leave, to the west edge. From the
+# bottom: output pads, two rows of decoupling over one vss plate, channel A,
+# the nMOS row with the resistors, channel B, pMOS row P1 (level shifter
+# pull-ups, range switches, mirror_main family, peak pair), the vdd bus, pMOS
+# row P2 (mirror_cascode family) and channel D.
+#
+# A channel holds one metal3 track a net. A row below a channel reaches its
+# tracks on metal2 and a row above on metal4, channels are joined by metal4
+# links, and the outputs go down to their capacitors and pads on metal5.
+
+# contact k and finger k of an array, counted from the left
+proc contact {name k} {
+    lassign $::mos($name) x y finger l nf
+    if {$k eq "end"} {set k $nf}
+    expr {$x + ($k - $nf / 2.0) * [pitch $l $nf]}
+}
+
+proc finger {name k} {
+    lassign $::mos($name) x y finger l nf
+    if {$k eq "end"} {set k [expr {$nf - 1}]}
+    expr {$x + ($k + 0.5 - $nf / 2.0) * [pitch $l $nf]}
+}
+
+# Metal2 strap from contact k to the level reach. Even contacts take their
+# via in the upper half of the finger and odd ones in the lower half, as the
+# generator puts them.
+proc strap {name k reach} {
+    lassign $::mos($name) x y width
+    set cdw [expr {$width - 0.12}]
+    if {$cdw < 0.7} {
+        set low  [expr {$y - 0.13}]
+        set high [expr {$y + 0.13}]
+    } else {
+        set high [expr {($cdw - 0.17) / 2.0}]
+        set low  [expr {$high - 0.45 * $cdw}]
+        if {$k % 2} {
+            lassign [list [expr {$y - $high}] [expr {$y - $low}]] low high
+        } else {
+            lassign [list [expr {$y + $low}] [expr {$y + $high}]] low high
+        }
+    }
+    set cx [contact $name $k]
+    set grow [expr {$cdw < 0.7 ? 0.03 : 0.06}]
+    rect metal1 [expr {$cx - 0.16}] [expr {$low - $grow}] [expr {$cx + 0.16}] [expr {$high + $grow}]
+    rect via1 [expr {$cx - 0.13}] $low [expr {$cx + 0.13}] $high
+    set start [expr {$reach > $y ? $low - 0.06 : $high + 0.06}]
+    rect metal2 [expr {$cx - 0.15}] $start [expr {$cx + 0.15}] $reach
+    return $cx
+}
+
+# metal1 strip over the poly contacts above (side 1) or below (-1) the
+# fingers, as tall as a junction on it
+proc gate_strip {name side x1 x2} {
+    lassign $::mos($name) x y width
+    set edge [expr {$y + $side * $width / 2.0}]
+    rect metal1 $x1 [expr {$edge + $side * 0.115}] $x2 [expr {$edge + $side * 0.435}]
+    expr {$edge + $side * 0.275}
+}
+
+# straps of several contacts joined on metal2 at reach
+proc terminal {name indices reach} {
+    set places [lmap k $indices {strap $name $k $reach}]
+    set x1 [tcl::mathfunc::min {*}$places]
+    set x2 [tcl::mathfunc::max {*}$places]
+    rect metal2 [expr {$x1 - 0.15}] [expr {$reach - 0.15}] [expr {$x2 + 0.15}] [expr {$reach + 0.15}]
+    return $places
+}
+
+# junctions where straps of the given contacts cross the level y
+proc ties {name indices y} {
+    foreach k $indices {junction [contact $name $k] $y}
+}
+
+# indices from first to last in steps
+proc span {first last {step 1}} {
+    set list {}
+    for {set k $first} {$k <= $last} {incr k $step} {lappend list $k}
+    return $list
+}
+
+# Member of a row whose ring starts at left. The fingers of a row line up at
+# edge by their tops (align 1) or bottoms (align -1). Rings of neighbours stay
+# 0.7 um apart, because the generator's tap contacts and HV implants of two
+# overlapping rings collide, while pMOS wells still merge. Returns where the
+# next ring starts; a gate leaves a row in the middle of such a gap.
+proc member {kind name left edge align w l nf args} {
+    set half [expr {$nf * [pitch $l $nf] / 2.0 + 0.67}]
+    set x [expr {$left + $half}]
+    set y [expr {$edge - $align * double($w) / $nf / 2.0}]
+    set ::kind($name) $kind
+    mos sky130_fd_pr__$kind $name $x $y $w $l $nf 100 {*}$args
+    return [expr {$x + $half + 0.7}]
+}
+
+# vss source contact k of an nMOS, down to the vss track of channel A
+proc sink {name k} {
+    set y [expr {[ring_line $name -1] - 0.4}]
+    tap A vss [strap $name $k $y] $y low
+}
+
+# ring line below (-1) or above (1) a member
+proc ring_line {name side} {
+    lassign $::mos($name) x y width
+    set margin [expr {[string match nfet* $::kind($name)] ? 0.965 : 1.01}]
+    expr {$y + $side * ($width / 2.0 + $margin)}
+}
+
+# ----------------------------------------------------------------------------
+# Channel routing
+# ----------------------------------------------------------------------------
+# A tap brings a net to a channel from below on metal2 (low), from above on
+# metal4 (high), or only claims its track (pass). Tracks are packed left edge
+# first.
+
+proc tap {channel net x {from 0} {side pass}} {
+    lappend ::taps($channel) [list $net $x $from $side]
+}
+
+proc route {channel base} {
+    set spans [dict create]
+    foreach item $::taps($channel) {
+        lassign $item net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set order [lsort -real -index 1 [lmap {net limits} $spans {list $net [lindex $limits 0]}]]
+    set ends {}
+    foreach item $order {
+        lassign $item net
+        lassign [dict get $spans $net] low high
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] > $low - 1.4} {incr level}
+        if {$level == [llength $ends]} {lappend ends $high} else {lset ends $level $high}
+        set y [expr {$base + 0.8 * $level}]
+        set ::track($channel,$net) $y
+        rect metal3 [expr {$low - 0.5}] [expr {$y - 0.22}] [expr {$high + 0.5}] [expr {$y + 0.22}]
+        if {![info exists ::named($net)]} {
+            tag $net metal3 [expr {$low - 0.3}] $y
+            set ::named($net) 1
+        }
+    }
+    foreach item $::taps($channel) {
+        lassign $item net x from side
+        set y $::track($channel,$net)
+        if {$side eq "low"} {
+            rect metal2 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $y
+            stack 2 3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        } elseif {$side eq "high"} {
+            claim $net $x $y $from
+            rect metal4 [expr {$x - 0.22}] $y [expr {$x + 0.22}] $from
+            stack 3 4 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
+    return [expr {$base + 0.8 * ([llength $ends] - 1)}]
+}
+
+# metal4 column of a net, checked against the others before it is drawn
+proc claim {net x y1 y2 {half 0.22}} {
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    foreach item $::columns {
+        lassign $item other ox oy1 oy2 ohalf
+        set gap [expr {abs($x - $ox) - $half - $ohalf}]
+        if {$gap < 0.3 && ($other ne $net || $gap > 0) && $y1 < $oy2 + 0.3 && $y2 > $oy1 - 0.3} {
+            puts stderr "core.tcl: metal4 of $net at $x meets $other at $ox"
+        }
+    }
+    lappend ::columns [list $net $x $y1 $y2 $half]
+}
+
+# metal4 link between the tracks of a net in two channels
+proc link {net lower upper x} {
+    tap $lower $net $x
+    tap $upper $net $x
+    lappend ::links [list $net $lower $upper $x]
+}
+
+proc draw_links {} {
+    foreach item $::links {
+        lassign $item net lower upper x
+        set y1 $::track($lower,$net)
+        set y2 $::track($upper,$net)
+        claim $net $x $y1 $y2
+        rect metal4 [expr {$x - 0.22}] $y1 [expr {$x + 0.22}] $y2
+        foreach y [list $y1 $y2] {
+            stack 3 4 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+# Metal5 from a track down over the net's capacitors, ending on a pad at the
+# lower edge (east), the upper edge (west) or on the last capacitor (none).
+proc trunk {net channel x {pad east}} {
+    tap $channel $net $x
+    lappend ::trunks [list $net $channel $x $pad]
+}
+
+proc draw_trunks {top} {
+    foreach item $::trunks {
+        lassign $item net channel x pad
+        set y $::track($channel,$net)
+        claim $net $x [expr {$y - 0.66}] [expr {$y + 0.66}] 0.66
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        rect metal4 [expr {$x - 0.66}] [expr {$y - 0.66}] [expr {$x + 0.66}] [expr {$y + 0.66}]
+        rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+        set end [expr {$y - 0.81}]
+        foreach cap $::caps {
+            lassign $cap other cx cy size
+            if {$other eq $net && abs($x - $cx) < $size / 2.0 - 0.8} {
+                rect via4 [expr {$x - 0.6}] [expr {$cy - $size / 2.0 + 0.8}] [expr {$x + 0.6}] [expr {$cy + $size / 2.0 - 0.8}]
+                set end [expr {min($end, $cy - $size / 2.0 + 0.59)}]
+            }
+        }
+        switch $pad {
+            east {
+                rect metal4 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 4.6
+                rect via4 [expr {$x - 0.6}] 3.25 [expr {$x + 0.6}] 4.45
+                set end 3.04
+                set ::pads($net) [list [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 4.6]
+            }
+            west {
+                rect metal4 [expr {$x - 1.0}] [expr {$top - 4.6}] [expr {$x + 1.0}] $top
+                rect via4 [expr {$x - 0.6}] [expr {$top - 4.45}] [expr {$x + 0.6}] [expr {$top - 3.25}]
+                set end [expr {$top - 3.04}]
+                set ::pads($net) [list [expr {$x - 1.0}] [expr {$top - 4.6}] [expr {$x + 1.0}] $top]
+            }
+        }
+        if {$pad eq "west"} {
+            rect metal5 [expr {$x - 0.81}] [expr {$y - 0.81}] [expr {$x + 0.81}] $end
+        } else {
+            rect metal5 [expr {$x - 0.81}] $end [expr {$x + 0.81}] [expr {$y + 0.81}]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+# A resistor lies along x under the capacitor plate, as count units of length
+# l in one generator instance with the units joined at their east heads. A
+# resistor of one unit keeps a free head at each end; one of two units has
+# both on its west end, one above the other. Returns each end's {x y}.
+
+proc lying {name x y width l count} {
+    set kind sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+    set pitch [dict get {0.69 1.17 1.41 1.89 2.85 3.33} $width]
+    device $kind $name $x $y 90 w $width l $l nx $count viagb 100
+    set head [expr {$l / 2.0 + 1.08}]
+    set west [expr {$x - $head}]
+    set east [expr {$x + $head}]
+    if {$count == 1} {
+        return [list [list $west $y] [list $east $y]]
+    }
+    set cover [expr {$width / 2.0 - 0.05}]
+    rect metal1 [expr {$east - 0.5}] [expr {$y - $pitch / 2.0 - $cover}] [expr {$east + 0.5}] [expr {$y + $pitch / 2.0 + $cover}]
+    return [list [list [expr {$west + 0.7}] [expr {$y + $pitch / 2.0}]] [list [expr {$west - 0.7}] [expr {$y - $pitch / 2.0}]]]
+}
+
+# ring half height and half length of a lying resistor
+proc lying_size {width l count} {
+    set pitch [dict get {0.69 1.17 1.41 1.89 2.85 3.33} $width]
+    list [expr {$count * $pitch / 2.0 + 0.325}] [expr {$l / 2.0 + 2.645}]
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+proc bias {} {
+    load ustra_bias
+    set ::flip 1
+    set ::taps(A) {}
+    set ::taps(B) {}
+    set ::taps(D) {}
+    set ::links {}
+    set ::trunks {}
+    set ::caps {}
+    set ::columns {}
+    array unset ::named
+    array unset ::pads
+
+    # Heights from the bottom. Channel A keeps 1.2 um from the capacitor
+    # plate, and each channel holds the tracks that its neighbours leave
+    # room for; the build stops if routing needs more.
+    set width   335.0
+    set sheet   66.9
+    set base_a  68.4
+    set n_edge  95.6
+    set base_b  97.8
+    set p1_edge 112.3
+    set p2_edge 144.5
+    set base_d  147.5
+    set top     157.2
+    set left    8.0
+    set n_ring_top [expr {$n_edge + 0.965}]
+    set n_join     [expr {$n_ring_top + 0.5}]
+    set p1_ring    [expr {$p1_edge - 1.01}]
+    set p1_join    [expr {$p1_ring - 0.5}]
+    set p1_join2   [expr {$p1_ring - 1.2}]
+    set p2_ring    [expr {$p2_edge + 1.01}]
+    set p2_join    [expr {$p2_ring + 0.5}]
+    set p2_join2   [expr {$p2_ring + 1.2}]
+
+    # rails
+    rect metal4 0 0 3.5 $top
+    rect metal4 [expr {$width - 3.5}] 0 $width $top
+    tag vss metal4 1.75 [expr {$top / 2.0}] 3
+    tag vdd metal4 [expr {$width - 1.75}] [expr {$top / 2.0}] 1
+    set ::pads(vss) [list 0 0 3.5 $top]
+    set ::pads(vdd) [list [expr {$width - 3.5}] 0 $width $top]
+
+    # ------------------------------------------------------------------------
+    # Decoupling over one vss plate
+    # ------------------------------------------------------------------------
+    set columns {
+        {vg_drv vg_drv} {vg_drv vcas_drv} {vtail vtail} {vtail vtail} {vg_drv vtail}
+        {vg_drv vcas_main} {vg_main vg_main} {vg_main vg_main} {vg_main vg_aux} {vcas_aux {}}
+    }
+    set column 0
+    foreach pair $columns {
+        set cx [expr {20.1 + 32.5 * $column}]
+        foreach net $pair cy {20.2 51.7} {
+            if {$net eq ""} continue
+            set size [expr {$net in {vg_drv vtail vg_main} ? 30 : 27}]
+            mim xc${net}_[llength [lsearch -all -index 0 $::caps $net]] $cx $cy $size
+            lappend ::caps [list $net $cx $cy $size]
+        }
+        incr column
+    }
+    rect metal3 0.3 5.0 329.4 $sheet
+    rect via3 0.6 5.5 3.0 [expr {$sheet - 0.5}]
+
+    # ------------------------------------------------------------------------
+    # nMOS row
+    # ------------------------------------------------------------------------
+    # Drains go up to channel B, vss sources down to the plate and other
+    # sources to channel A. Gates take a bar over the upper contacts and leave
+    # for channel B beside the device.
+    set x $left
+
+    # level shifter and inverter pull-downs, then the small switches
+    foreach name {xshift_pull xhigh_pull_down xlow_pull_down xload_pull_down xaux_ground xaux_connect xcascode_aux_short} \
+            w {2 1 1 2 4 4 4} gate {range shift_out high_range low_range low_range high_range low_range} \
+            drain {shift_out high_range low_range load_on vg_aux vg_main cascode_aux_foot} \
+            source {vss vss vss vss vss aux_top cascode_aux_bypass} {
+        set gate_x [expr {$x - 0.35}]
+        set x [member nfet_g5v0d10v5 $name $x $n_edge 1 $w 0.5 1 viagb 100]
+        lassign [terminal $name 0 $n_join] dx
+        tap B $drain $dx $n_join low
+        set bar [gate_strip $name 1 [expr {$gate_x - 0.16}] [expr {[finger $name 0] + 0.2}]]
+        stack 1 2 [expr {$gate_x - 0.13}] [expr {$bar - 0.13}] [expr {$gate_x + 0.13}] [expr {$bar + 0.13}]
+        tap B $gate $gate_x $bar low
+        if {$source eq "vss"} {
+            sink $name 1
+            ties $name 1 [ring_line $name -1]
+        } else {
+            set join [expr {[ring_line $name -1] - 0.5}]
+            lassign [terminal $name 1 $join] sx
+            stack 2 4 [expr {$sx - 0.16}] [expr {$join - 0.3}] [expr {$sx + 0.16}] [expr {$join + 0.3}]
+            tap A $source $sx $join high
+        }
+        if {$name eq "xaux_ground"} {
+            set gate_x [expr {$x - 0.35}]
+            set x [member nfet_g5v0d10v5 xfoot_switch $x $n_edge 1 10 0.5 2 viagb 100]
+            terminal xfoot_switch {0 2} $n_join
+            tap B foot_low [contact xfoot_switch 0] $n_join low
+            set bar [gate_strip xfoot_switch 1 [expr {$gate_x - 0.16}] [expr {[finger xfoot_switch 1] + 0.2}]]
+            stack 1 2 [expr {$gate_x - 0.13}] [expr {$bar - 0.13}] [expr {$gate_x + 0.13}] [expr {$bar + 0.13}]
+            tap B high_range $gate_x $bar low
+            sink xfoot_switch 1
+            ties xfoot_switch 1 [ring_line xfoot_switch -1]
+        }
+    }
+
+    # cascode stacks, each a diode over its trim
+    foreach name {xcascode_main_foot xcascode_drive_foot xcascode_aux_foot} w {75 180 240} l {1 1 0.5} nf {4 9 12} \
+            net {cascode_main_source cascode_drive_source cascode_aux_foot} \
+            source {cascode_main_trim cascode_drive_trim vss} {
+        set x [member nfet_g5v0d10v5 $name $x $n_edge 1 $w $l $nf viagb 100]
+        set drains [span 0 $nf 2]
+        set sources [span 1 $nf 2]
+        terminal $name $drains $n_join
+        set bar [gate_strip $name 1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name end] + 0.16}]]
+        ties $name $drains $bar
+        tap B $net [contact $name [lindex $drains 1]] $n_join low
+        if {$source eq "vss"} {
+            foreach k $sources {
+                sink $name $k
+            }
+            ties $name $sources [ring_line $name -1]
+        } else {
+            set join [expr {[ring_line $name -1] - 0.5}]
+            terminal $name $sources $join
+            set sx [contact $name [lindex $sources 0]]
+            stack 2 4 [expr {$sx - 0.16}] [expr {$join - 0.3}] [expr {$sx + 0.16}] [expr {$join + 0.3}]
+            tap A $source $sx $join high
+        }
+    }
+
+    # Reference group: XMreference and its two copies, which set the peaking
+    # share of mirror_main and the current into the second peaking stage.
+    # Same L and orientation, one row, a shorted dummy at each end.
+    set group [list {xdummy_ref1 dummy 10 1} {xreference reference_gate 20 2} \
+        {xcopy_main mirror_main 28.8 2} {xcopy_cascode cascode_peak 18 2} {xdummy_ref2 dummy 9 1}]
+    foreach item $group {
+        lassign $item name drain w nf
+        set start($name) $x
+        set x [member nfet_g5v0d10v5 $name $x $n_edge 1 $w 2 $nf viagb 100]
+        set low_ring [ring_line $name -1]
+        if {$drain eq "dummy"} {
+            foreach k {0 1} {
+                sink $name $k
+            }
+            set bar [gate_strip $name -1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
+            ties $name {0 1} $bar
+            ties $name {0 1} $low_ring
+            continue
+        }
+        terminal $name {0 2} $n_join
+        tap B $drain [contact $name 0] $n_join low
+        sink $name 1
+        ties $name 1 $low_ring
+    }
+    set gate_x [expr {$start(xreference) - 0.35}]
+    set bar [gate_strip xreference 1 [expr {$gate_x - 0.16}] [expr {[finger xreference 1] + 0.2}]]
+    stack 1 2 [expr {$gate_x - 0.13}] [expr {$bar - 0.13}] [expr {$gate_x + 0.13}] [expr {$bar + 0.13}]
+    tap B reference_top $gate_x $bar low
+    set gate_x [expr {$start(xcopy_main) - 0.35}]
+    set bar [gate_strip xcopy_main 1 [expr {$gate_x - 0.16}] [expr {[finger xcopy_cascode 1] + 0.2}]]
+    stack 1 2 [expr {$gate_x - 0.13}] [expr {$bar - 0.13}] [expr {$gate_x + 0.13}] [expr {$bar + 0.13}]
+    tap B reference_gate $gate_x $bar low
+
+    # Cascode reference and its twelvefold copy, same L and orientation, one
+    # row between shorted dummies. The diode's drain takes the shared bar.
+    set group [list {xdummy_cas1 dummy 4 1} {xcascode_reference cascode_reference 4 1} \
+        {xcascode_copy mirror_cascode 48 6} {xdummy_cas2 dummy 8 1}]
+    foreach item $group {
+        lassign $item name drain w nf
+        set x [member nfet_g5v0d10v5 $name $x $n_edge 1 $w 4 $nf viagb 100]
+        set low_ring [ring_line $name -1]
+        set drains [span 0 $nf 2]
+        set sources [span 1 $nf 2]
+        if {$drain eq "dummy"} {
+            foreach k {0 1} {
+                sink $name $k
+            }
+            set bar [gate_strip $name -1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
+            ties $name {0 1} $bar
+            ties $name {0 1} $low_ring
+            continue
+        }
+        terminal $name $drains $n_join
+        tap B $drain [contact $name 0] $n_join low
+        foreach k $sources {
+            sink $name $k
+        }
+        ties $name $sources $low_ring
+    }
+    set bar [gate_strip xcascode_reference 1 [expr {[contact xcascode_reference 0] - 0.16}] [expr {[finger xcascode_copy end] + 0.2}]]
+    ties xcascode_reference 0 $bar
+
+    # ------------------------------------------------------------------------
+    # Resistors under the decoupling
+    # ------------------------------------------------------------------------
+    # Every end rises on metal2 east of the nMOS row to its channel, vss ends
+    # and ring ties to the vss track of channel A, since no via2 may sit
+    # under a capacitor. An end must not pass under the landing of another
+    # row's end, so each resistor moves east until its ends are clear of
+    # those above.
+    link vss A B [expr {$x + 0.3}]
+    set east_of_n [expr {$x + 1.5}]
+    set taken {}
+    set row_top [expr {$sheet - 1.2}]
+    foreach row {
+        {{xrplain 0.69 180.705 2 mirror_main vss}}
+        {{xrreference 0.69 121.345 2 reference_top vdd}}
+        {{xrcascode_peak 1.41 85.5 1 peak_top cascode_peak} {xrpeaking 1.41 20.47 1 reference_top reference_gate}}
+        {{xraux_lower 1.41 59.9 1 vg_aux ladder_foot} {xraux_upper 1.41 32.3 1 aux_top vg_aux} {xrcascode_aux_bypass 1.41 6.03 1 cascode_aux_bypass vss}}
+        {{xrladder_foot 2.85 48 1 ladder_foot vss} {xrfoot_low 2.85 36.7 1 foot_low vss} {xrfoot_high 2.85 12.5 1 foot_low drive_foot}}
+        {{xrcascode_main_trim 2.85 2.25 1 cascode_main_trim vss} {xrcascode_drive_trim 2.85 3.13 1 cascode_drive_trim vss}
+         {xrcascode_aux_trim 2.85 0.51 1 cascode_aux_foot cascode_aux_source}}
+    } {
+        set half 0
+        foreach item $row {
+            lassign $item name w l count
+            set half [expr {max($half, [lindex [lying_size $w $l $count] 0])}]
+        }
+        set y [expr {$row_top - $half}]
+        set x $east_of_n
+        set landed {}
+        foreach item $row {
+            lassign $item name w l count net1 net2
+            lassign [lying_size $w $l $count] rise reach
+            while {1} {
+                set cx [expr {$x + $reach}]
+                set west [expr {$cx - $l / 2.0 - 1.08}]
+                if {$count == 2} {
+                    set heads [list [expr {$west - 0.7}] [expr {$west + 0.7}] [expr {$cx - $reach}]]
+                } else {
+                    set heads [list $west [expr {$cx + $l / 2.0 + 1.08}] [expr {$cx - $reach}]]
+                }
+                set free 1
+                foreach hx $heads {
+                    foreach other $taken {if {abs($hx - $other) < 1.0} {set free 0}}
+                }
+                if {$free} break
+                set x [expr {$x + 0.5}]
+            }
+            set ends [lying $name $cx $y $w $l $count]
+            foreach end $ends net [list $net1 $net2] {
+                lassign $end ex ey
+                lappend landed $ex
+                stack 1 2 [expr {$ex - 0.13}] [expr {$ey - 0.2}] [expr {$ex + 0.13}] [expr {$ey + 0.2}]
+                set channel [expr {$net in {reference_top reference_gate mirror_main peak_top cascode_peak vg_aux ladder_foot foot_low cascode_aux_foot} ? "B" : "A"}]
+                tap $channel $net $ex $ey low
+            }
+            # ring tie at the west end
+            set tx [expr {$cx - $reach}]
+            stack 1 2 [expr {$tx - 0.13}] [expr {$y - 0.2}] [expr {$tx + 0.13}] [expr {$y + 0.2}]
+            tap A vss $tx $y low
+            lappend landed $tx
+            set x [expr {$cx + $reach + 1.0}]
+        }
+        set taken [concat $taken $landed]
+        set row_top [expr {$y - $half - 1.2}]
+    }
+    tap A vdd [expr {$width - 1.75}]
+    tap A vss 1.75
+
+    # ------------------------------------------------------------------------
+    # pMOS row P1
+    # ------------------------------------------------------------------------
+    # Fingers line up by their bottoms. Drains go down to channel B and vdd
+    # sources up to the vdd bus. Gates take a bar under the lower contacts.
+    set bus_low  [expr {$p1_edge + 10.0 + 1.01 + 0.6}]
+    set bus_high [expr {$bus_low + 2.4}]
+    set x $left
+
+    # level shifter load, gate on vss
+    set gate_x [expr {$x - 0.35}]
+    set x [member pfet_g5v0d10v5 xshift_load $x $p1_edge -1 0.42 20 1 viagt 100 viasrc 100 viadrn 100]
+    strap xshift_load 0 $bus_low
+    ties xshift_load 0 [ring_line xshift_load 1]
+    set dx [strap xshift_load 1 $p1_join]
+    stack 2 4 [expr {$dx - 0.16}] [expr {$p1_join - 0.3}] [expr {$dx + 0.16}] [expr {$p1_join + 0.3}]
+    tap B shift_out $dx $p1_join high
+    # a thin strip, clear of the full contacts of the narrow finger
+    set bar [expr {$p1_edge - 0.32}]
+    rect metal1 [expr {$gate_x - 0.16}] [expr {$bar - 0.115}] [expr {[finger xshift_load 0] + 0.2}] [expr {$bar + 0.115}]
+    stack 1 4 [expr {$gate_x - 0.16}] [expr {$bar - 0.3}] [expr {$gate_x + 0.16}] [expr {$bar + 0.3}]
+    tap B vss $gate_x $bar high
+
+    # inverter pull-ups
+    foreach name {xhigh_pull_up xlow_pull_up xload_pull_up} w {2 2 4} \
+            gate {shift_out high_range low_range} drain {high_range low_range load_on} {
+        set gate_x [expr {$x - 0.35}]
+        set x [member pfet_g5v0d10v5 $name $x $p1_edge -1 $w 0.5 1 viagt 100]
+        strap $name 0 $bus_low
+        ties $name 0 [ring_line $name 1]
+        set dx [strap $name 1 $p1_join]
+        stack 2 4 [expr {$dx - 0.16}] [expr {$p1_join - 0.3}] [expr {$dx + 0.16}] [expr {$p1_join + 0.3}]
+        tap B $drain $dx $p1_join high
+        if {$name ne "xload_pull_up"} {
+            set bar [gate_strip $name -1 [expr {$gate_x - 0.16}] [expr {[finger $name 0] + 0.2}]]
+            stack 1 4 [expr {$gate_x - 0.16}] [expr {$bar - 0.3}] [expr {$gate_x + 0.16}] [expr {$bar + 0.3}]
+            tap B $gate $gate_x $bar high
+        } else {
+            set range_gate $gate_x
+        }
+    }
+
+    # range switches, sharing the low_range bar with the load_on pull-up
+    foreach name {xmain_switch xtail_switch xdrive_switch} drain {vg_main vtail vg_drv} \
+            source {main_boost tail_boost drive_boost} {
+        set x [member pfet_g5v0d10v5 $name $x $p1_edge -1 10 0.5 2 viagt 100]
+        foreach k {0 1 2} net [list $source $drain $source] {
+            set cx [strap $name $k $p1_join]
+            stack 2 4 [expr {$cx - 0.16}] [expr {$p1_join - 0.3}] [expr {$cx + 0.16}] [expr {$p1_join + 0.3}]
+            tap B $net $cx $p1_join high
+        }
+    }
+    set bar [gate_strip xload_pull_up -1 [expr {$range_gate - 0.16}] [expr {[finger xdrive_switch 1] + 0.2}]]
+    stack 1 4 [expr {$range_gate - 0.16}] [expr {$bar - 0.3}] [expr {$range_gate + 0.16}] [expr {$bar + 0.3}]
+    tap B low_range $range_gate $bar high
+
+    # mirror_main family: the diode and its five copies, L 1 um, one row
+    # between shorted dummies, on one gate bar
+    set family {
+        {xdummy_main1 dummy       5.0   1}
+        {xmirror_main mirror_main 20    4}
+        {xmain_low    vg_main     15.6  3}
+        {xmain_high   main_boost  82.46 14}
+        {xtail_high   tail_boost  68.4  12}
+        {xdrive_low   vg_drv      33.18 6}
+        {xdrive_high  drive_boost 102.42 18}
+        {xdummy_main2 dummy       5.69  1}
+    }
+    foreach item $family {
+        lassign $item name drain w nf
+        set x [member pfet_g5v0d10v5 $name $x $p1_edge -1 $w 1 $nf viagt 100]
+        set top_ring [ring_line $name 1]
+        set sources [span 0 $nf 2]
+        set drains [span 1 $nf 2]
+        if {$drain eq "dummy"} {
+            strap $name 0 $bus_low
+            strap $name 1 $bus_low
+            set bar [gate_strip $name 1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
+            ties $name {0 1} $bar
+            ties $name {0 1} $top_ring
+            continue
+        }
+        foreach k $sources {strap $name $k $bus_low}
+        ties $name $sources $top_ring
+        terminal $name $drains $p1_join
+        set dx [contact $name [lindex $drains [expr {[llength $drains] / 2}]]]
+        stack 2 4 [expr {$dx - 0.16}] [expr {$p1_join - 0.3}] [expr {$dx + 0.16}] [expr {$p1_join + 0.3}]
+        tap B $drain $dx $p1_join high
+    }
+    set bar [gate_strip xmirror_main -1 [expr {[finger xmirror_main 0] - 0.2}] [expr {[finger xdrive_high end] + 0.2}]]
+    ties xmirror_main {1 3} $bar
+
+    # Peak pair: XMpeak (a) and XMpeak_copy (b) share one diffusion with a
+    # dummy finger at each end. Drain contacts run a b b a a b b a, so both
+    # devices have their centroid at the array's centre. Each gate is picked
+    # up finger by finger on metal3, a below and b above.
+    set x [member pfet_g5v0d10v5 xpeak $x $p1_edge -1 180 4 18 viagt 100]
+    set top_ring [ring_line xpeak 1]
+    set sources [span 1 17 2]
+    foreach k [concat $sources 0 18] {strap xpeak $k $bus_low}
+    ties xpeak [concat $sources 0 18] $top_ring
+    set low_pads  [expr {$p1_edge - 0.47}]
+    set high_pads [expr {$p1_edge + 10.0 + 0.47}]
+    foreach k {0 17} c {0 18} {
+        set bar [gate_strip xpeak 1 [expr {min([finger xpeak $k], [contact xpeak $c]) - 0.16}] \
+            [expr {max([finger xpeak $k], [contact xpeak $c]) + 0.16}]]
+        junction [contact xpeak $c] $bar
+    }
+    foreach fingers {{1 2 7 8 9 10 15 16} {3 4 5 6 11 12 13 14}} y [list $low_pads $high_pads] side {-1 1} {
+        foreach k $fingers {
+            set fx [finger xpeak $k]
+            set edge [expr {$side > 0 ? $p1_edge + 10.0 : $p1_edge}]
+            rect metal1 [expr {$fx - 0.3}] [expr {$edge + $side * 0.2}] [expr {$fx + 0.3}] [expr {$y + $side * 0.25}]
+            rect via1 [expr {$fx - 0.13}] [expr {$y - 0.13}] [expr {$fx + 0.13}] [expr {$y + 0.13}]
+            stack 2 3 [expr {$fx - 0.14}] [expr {$y - 0.14}] [expr {$fx + 0.14}] [expr {$y + 0.14}]
+        }
+    }
+    set a_drop [contact xpeak 2]
+    set gate_drop [expr {[contact xpeak 18] + 1.2}]
+    rect metal3 [expr {[finger xpeak 1] - 0.2}] [expr {$low_pads - 0.25}] [expr {$gate_drop + 0.2}] [expr {$low_pads + 0.25}]
+    rect metal3 [expr {$a_drop - 0.2}] [expr {$high_pads - 0.25}] [expr {[finger xpeak 14] + 0.2}] [expr {$high_pads + 0.25}]
+    foreach k {4 6 12 14} {
+        set cx [strap xpeak $k $p1_join]
+        stack 2 3 [expr {$cx - 0.14}] [expr {$p1_join - 0.14}] [expr {$cx + 0.14}] [expr {$p1_join + 0.14}]
+    }
+    rect metal3 [expr {[contact xpeak 4] - 0.2}] [expr {$p1_join - 0.22}] [expr {[contact xpeak 14] + 0.2}] [expr {$p1_join + 0.22}]
+    set b_drop [contact xpeak 9]
+    stack 3 4 [expr {$b_drop - 0.16}] [expr {$p1_join - 0.16}] [expr {$b_drop + 0.16}] [expr {$p1_join + 0.16}]
+    tap B cascode_reference $b_drop $p1_join high
+    terminal xpeak {2 8 10 16} $p1_join2
+    stack 2 4 [expr {$a_drop - 0.16}] [expr {$p1_join2 - 0.3}] [expr {$a_drop + 0.16}] [expr {$p1_join2 + 0.3}]
+    tap B peak_top $a_drop $p1_join2 high
+    claim peak_top $a_drop $p1_join2 $high_pads
+    rect metal4 [expr {$a_drop - 0.22}] $p1_join2 [expr {$a_drop + 0.22}] $high_pads
+    stack 3 4 [expr {$a_drop - 0.16}] [expr {$high_pads - 0.16}] [expr {$a_drop + 0.16}] [expr {$high_pads + 0.16}]
+    stack 3 4 [expr {$gate_drop - 0.16}] [expr {$low_pads - 0.16}] [expr {$gate_drop + 0.16}] [expr {$low_pads + 0.16}]
+    tap B cascode_peak $gate_drop $low_pads high
+    set p1_end $x
+
+    # ------------------------------------------------------------------------
+    # vdd bus between P1 and P2
+    # ------------------------------------------------------------------------
+    rect metal2 $left $bus_low [expr {$width - 0.5}] $bus_high
+    stack 2 4 [expr {$width - 3.2}] [expr {$bus_low + 0.3}] [expr {$width - 0.8}] [expr {$bus_high - 0.3}]
+
+    # ------------------------------------------------------------------------
+    # pMOS row P2
+    # ------------------------------------------------------------------------
+    # mirror_cascode family: the diode and its seven copies, L 2 um, one row
+    # between shorted dummies, on one gate bar. Fingers line up by their
+    # tops, drains go up to channel D and vdd sources down to the bus.
+    # XMfoot_main (a) and XMladder_foot (b) share one diffusion with drain
+    # contacts a b a b ... a, centred on the same finger.
+    set x $left
+    set family {
+        {xdummy_cas3       dummy                16.52 1}
+        {xtail_low         vtail                66.08 4}
+        {xcascode_drive    vcas_drv             62.4  26}
+        {xfoot_pair        pair                 80    20}
+        {xmirror_cascode   mirror_cascode       24    8}
+        {xfoot_drive       cascode_drive_source 60    12}
+        {xcascode_main     vcas_main            100.24 14}
+        {xcascode_aux      vcas_aux             106.8 24}
+        {xdummy_cas4       dummy                4.45  1}
+    }
+    foreach item $family {
+        lassign $item name drain w nf
+        set x [member pfet_g5v0d10v5 $name $x $p2_edge 1 $w 2 $nf viagb 100]
+        set low_ring [ring_line $name -1]
+        set drains [span 0 $nf 2]
+        set sources [span 1 $nf 2]
+        if {$drain eq "dummy"} {
+            strap $name 0 $bus_high
+            strap $name 1 $bus_high
+            set bar [gate_strip $name -1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
+            ties $name {0 1} $bar
+            ties $name {0 1} $low_ring
+            continue
+        }
+        foreach k $sources {strap $name $k $bus_high}
+        ties $name $sources $low_ring
+        if {$drain eq "pair"} {
+            set a_drains [span 0 20 4]
+            set b_drains [span 2 18 4]
+            terminal $name $a_drains $p2_join2
+            tap D cascode_main_source [contact $name 8] $p2_join2 low
+            foreach k $b_drains {
+                set cx [strap $name $k $p2_join]
+                stack 2 3 [expr {$cx - 0.14}] [expr {$p2_join - 0.14}] [expr {$cx + 0.14}] [expr {$p2_join + 0.14}]
+            }
+            rect metal3 [expr {[contact $name 2] - 0.2}] [expr {$p2_join - 0.22}] [expr {[contact $name 18] + 0.2}] [expr {$p2_join + 0.22}]
+            set bx [contact $name 11]
+            stack 3 4 [expr {$bx - 0.16}] [expr {$p2_join - 0.16}] [expr {$bx + 0.16}] [expr {$p2_join + 0.16}]
+            tap D ladder_foot $bx $p2_join high
+            continue
+        }
+        terminal $name $drains $p2_join
+        tap D $drain [contact $name [lindex $drains [expr {[llength $drains] / 2}]]] $p2_join low
+    }
+    set bar [gate_strip xtail_low 1 [expr {[finger xtail_low 0] - 0.2}] [expr {[finger xcascode_aux end] + 0.2}]]
+    ties xmirror_cascode [span 0 8 2] $bar
+    set p2_end $x
+
+    # ------------------------------------------------------------------------
+    # Links, outputs and routing
+    # ------------------------------------------------------------------------
+    foreach net {vtail mirror_cascode cascode_main_source cascode_drive_source ladder_foot} x {12.0 13.5 15.0 16.5 18.0} {
+        link $net B D $x
+    }
+    foreach item {
+        {vg_drv B 10.0 east} {vg_drv B 46.0 none} {vg_drv B 145.0 none} {vg_drv B 177.0 none}
+        {vcas_drv D 58.0 east} {load_on B 25.5 east}
+        {vtail D 80.0 east} {vtail D 120.0 none} {vtail D 156.0 none}
+        {vg_main B 217.0 east} {vg_main B 245.0 none} {vg_main B 273.0 none}
+        {vcas_main D 190.0 east} {drive_foot A 126.0 east} {cascode_drive_source D 138.0 east}
+        {cascode_aux_source A 168.0 east} {cascode_main_source D 200.0 east}
+        {vg_aux B 287.0 east} {vcas_aux D 312.0 east} {range B 21.5 west}
+    } {
+        trunk {*}$item
+    }
+
+    set end_a [route A $base_a]
+    set end_b [route B $base_b]
+    set end_d [route D $base_d]
+    if {$end_a > $n_edge - 22.37 || $end_b > $p1_edge - 3.09 || $end_d > $top - 5.56} {
+        error "ustra_bias needs more room for its tracks: A $end_a, B $end_b, D $end_d"
+    }
+    draw_links
+    draw_trunks $top
+    set y $::track(A,vdd)
+    stack 3 4 [expr {$width - 1.91}] [expr {$y - 0.16}] [expr {$width - 1.59}] [expr {$y + 0.16}]
+    set y $::track(A,vss)
+    stack 3 4 1.59 [expr {$y - 0.16}] 1.91 [expr {$y + 0.16}]
+
+    # vccd has no device inside, only its pad
+    rect metal4 39.0 [expr {$top - 4.6}] 41.0 $top
+    set ::pads(vccd) [list 39.0 [expr {$top - 4.6}] 41.0 $top]
+
+    # ports in the order of the schematic
+    set number 1
+    foreach net {vdd vccd vss range vg_drv vtail vcas_drv vg_main vcas_main vg_aux vcas_aux load_on
+            drive_foot cascode_main_source cascode_drive_source cascode_aux_source} {
+        lassign $::pads($net) x1 y1 x2 y2
+        if {$net ni {vdd vss}} {
+            tag $net metal4 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $number
+        }
+        incr number
+    }
+
+    # ------------------------------------------------------------------------
+    # Quarter turn
+    # ------------------------------------------------------------------------
+    select top cell
+    unexpand
+    box 0 0 ${width}um ${top}um
+    select area
+    clockwise 270
+    select clear
+    select top cell
+    expand
+    lassign [box values] bx1 by1 bx2 by2
+    if {$bx1 != 0 || $by1 != 0} {error "ustra_bias turned to ($bx1, $by1)"}
+    foreach net [array names ::pads] {
+        lassign $::pads($net) x1 y1 x2 y2
+        set ::pin(ustra_bias,$net) [list [expr {$top - $y2}] $x1 [expr {$top - $y1}] $x2 metal4]
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Assembly for the picture
 # ----------------------------------------------------------------------------
 # Driver, replica level with the main stage's common-source pair, main stage
@@ -661,6 +1478,7 @@ if {[catch {
     power_stage ustra_aux vg_aux vcas_aux 26
     driver
     replica
+    bias
     assembly
     writeall force
 }]} {
