@@ -1115,8 +1115,8 @@ proc bias {} {
     set taken {}
     set row_top [expr {$sheet - 1.2}]
     foreach row {
-        {{xrplain 0.69 180.705 2 mirror_main vss}}
-        {{xrreference 0.69 121.345 2 reference_top vdd}}
+        {{xrplain 0.69 180.15 2 mirror_main vss}}
+        {{xrreference 0.69 120.79 2 reference_top vdd}}
         {{xrcascode_peak 1.41 85.5 1 peak_top cascode_peak} {xrpeaking 1.41 20.47 1 reference_top reference_gate}}
         {{xraux_lower 1.41 59.9 1 vg_aux ladder_foot} {xraux_upper 1.41 32.3 1 aux_top vg_aux} {xrcascode_aux_bypass 1.41 6.03 1 cascode_aux_bypass vss}}
         {{xrladder_foot 2.85 48 1 ladder_foot vss} {xrfoot_low 2.85 36.7 1 foot_low vss} {xrfoot_high 2.85 12.5 1 foot_low drive_foot}}
