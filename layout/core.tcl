@@ -639,10 +639,10 @@ proc replica {} {
 # The cell is drawn lying down and turned a quarter turn counter-clockwise at
 # the end. Here x runs from the south (vss) edge to the north (vdd) edge and
 # y from the east edge, where the outputs leave, to the west edge. From the
-# bottom: output pads, two rows of decoupling over one vss plate, channel A,
-# the nMOS row with the resistors, channel B, pMOS row P1 (level shifter
-# pull-ups, range switches, mirror_main family, peak pair), the vdd bus, pMOS
-# row P2 (mirror_cascode family) and channel D.
+# bottom: output pads, two rows of decoupling over one vss plate with the
+# resistors lying under it, channel A, the nMOS row, channel B, pMOS row P1
+# (level shifter pull-ups, range switches, mirror_main family, peak pair),
+# the vdd bus, pMOS row P2 (mirror_cascode family) and channel D.
 #
 # A channel holds one metal3 track a net. A row below a channel reaches its
 # tracks on metal2 and a row above on metal4, channels are joined by metal4
@@ -805,7 +805,7 @@ proc claim {net x y1 y2 {half 0.22}} {
         lassign $item other ox oy1 oy2 ohalf
         set gap [expr {abs($x - $ox) - $half - $ohalf}]
         if {$gap < 0.3 && ($other ne $net || $gap > 0) && $y1 < $oy2 + 0.3 && $y2 > $oy1 - 0.3} {
-            puts stderr "core.tcl: metal4 of $net at $x meets $other at $ox"
+            error "metal4 of $net at x $x comes within 0.3 um of $other at x $ox"
         }
     }
     lappend ::columns [list $net $x $y1 $y2 $half]
@@ -854,25 +854,21 @@ proc draw_trunks {top} {
                 set end [expr {min($end, $cy - $size / 2.0 + 0.59)}]
             }
         }
-        switch $pad {
-            east {
-                rect metal4 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 4.6
-                rect via4 [expr {$x - 0.6}] 3.25 [expr {$x + 0.6}] 4.45
-                set end 3.04
-                set ::pads($net) [list [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 4.6]
-            }
-            west {
-                rect metal4 [expr {$x - 1.0}] [expr {$top - 4.6}] [expr {$x + 1.0}] $top
-                rect via4 [expr {$x - 0.6}] [expr {$top - 4.45}] [expr {$x + 0.6}] [expr {$top - 3.25}]
-                set end [expr {$top - 3.04}]
-                set ::pads($net) [list [expr {$x - 1.0}] [expr {$top - 4.6}] [expr {$x + 1.0}] $top]
-            }
-        }
+        # metal5 stops 3 um short of the edge, where only the pad is
         if {$pad eq "west"} {
-            rect metal5 [expr {$x - 0.81}] [expr {$y - 0.81}] [expr {$x + 0.81}] $end
-        } else {
-            rect metal5 [expr {$x - 0.81}] $end [expr {$x + 0.81}] [expr {$y + 0.81}]
+            rect metal4 [expr {$x - 1.0}] [expr {$top - 4.6}] [expr {$x + 1.0}] $top
+            rect via4 [expr {$x - 0.6}] [expr {$top - 4.45}] [expr {$x + 0.6}] [expr {$top - 3.25}]
+            rect metal5 [expr {$x - 0.81}] [expr {$y - 0.81}] [expr {$x + 0.81}] [expr {$top - 3.04}]
+            set ::pads($net) [list [expr {$x - 1.0}] [expr {$top - 4.6}] [expr {$x + 1.0}] $top]
+            continue
         }
+        if {$pad eq "east"} {
+            rect metal4 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 4.6
+            rect via4 [expr {$x - 0.6}] 3.25 [expr {$x + 0.6}] 4.45
+            set end 3.04
+            set ::pads($net) [list [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 4.6]
+        }
+        rect metal5 [expr {$x - 0.81}] $end [expr {$x + 0.81}] [expr {$y + 0.81}]
     }
 }
 
@@ -976,9 +972,9 @@ proc bias {} {
     # ------------------------------------------------------------------------
     # nMOS row
     # ------------------------------------------------------------------------
-    # Drains go up to channel B, vss sources down to the plate and other
-    # sources to channel A. Gates take a bar over the upper contacts and leave
-    # for channel B beside the device.
+    # Fingers line up by their tops. Drains go up to channel B and sources
+    # down to channel A. Gates take a strip over the upper contacts and leave
+    # for channel B in the gap beside the device.
     set x $left
 
     # level shifter and inverter pull-downs, then the small switches
@@ -1040,9 +1036,10 @@ proc bias {} {
         }
     }
 
-    # Reference group: XMreference and its two copies, which set the peaking
-    # share of mirror_main and the current into the second peaking stage.
-    # Same L and orientation, one row, a shorted dummy at each end.
+    # Reference group: XMreference and its copies XMcopy_main and
+    # XMcopy_cascode, which set the peaking share of mirror_main and the
+    # current into the second peaking stage. L 2 um, one row between shorted
+    # dummies.
     set group [list {xdummy_ref1 dummy 10 1} {xreference reference_gate 20 2} \
         {xcopy_main mirror_main 28.8 2} {xcopy_cascode cascode_peak 18 2} {xdummy_ref2 dummy 9 1}]
     foreach item $group {
@@ -1073,8 +1070,9 @@ proc bias {} {
     stack 1 2 [expr {$gate_x - 0.13}] [expr {$bar - 0.13}] [expr {$gate_x + 0.13}] [expr {$bar + 0.13}]
     tap B reference_gate $gate_x $bar low
 
-    # Cascode reference and its twelvefold copy, same L and orientation, one
-    # row between shorted dummies. The diode's drain takes the shared bar.
+    # XMcascode_reference and its twelvefold copy XMcascode_copy, which sets
+    # mirror_cascode, L 4 um, one row between shorted dummies. The diode's
+    # drains take the shared strip.
     set group [list {xdummy_cas1 dummy 4 1} {xcascode_reference cascode_reference 4 1} \
         {xcascode_copy mirror_cascode 48 6} {xdummy_cas2 dummy 8 1}]
     foreach item $group {
@@ -1174,7 +1172,7 @@ proc bias {} {
     # pMOS row P1
     # ------------------------------------------------------------------------
     # Fingers line up by their bottoms. Drains go down to channel B and vdd
-    # sources up to the vdd bus. Gates take a bar under the lower contacts.
+    # sources up to the vdd bus. Gates take a strip under the lower contacts.
     set bus_low  [expr {$p1_edge + 10.0 + 1.01 + 0.6}]
     set bus_high [expr {$bus_low + 2.4}]
     set x $left
@@ -1226,8 +1224,9 @@ proc bias {} {
     stack 1 4 [expr {$range_gate - 0.16}] [expr {$bar - 0.3}] [expr {$range_gate + 0.16}] [expr {$bar + 0.3}]
     tap B low_range $range_gate $bar high
 
-    # mirror_main family: the diode and its five copies, L 1 um, one row
-    # between shorted dummies, on one gate bar
+    # mirror_main family: the diode XMmirror_main and the five copies whose
+    # widths set the main, tail and driver feeds, L 1 um, on one gate strip,
+    # in one row between shorted dummies
     set family {
         {xdummy_main1 dummy       5.0   1}
         {xmirror_main mirror_main 20    4}
@@ -1307,7 +1306,6 @@ proc bias {} {
     stack 3 4 [expr {$a_drop - 0.16}] [expr {$high_pads - 0.16}] [expr {$a_drop + 0.16}] [expr {$high_pads + 0.16}]
     stack 3 4 [expr {$gate_drop - 0.16}] [expr {$low_pads - 0.16}] [expr {$gate_drop + 0.16}] [expr {$low_pads + 0.16}]
     tap B cascode_peak $gate_drop $low_pads high
-    set p1_end $x
 
     # ------------------------------------------------------------------------
     # vdd bus between P1 and P2
@@ -1318,9 +1316,11 @@ proc bias {} {
     # ------------------------------------------------------------------------
     # pMOS row P2
     # ------------------------------------------------------------------------
-    # mirror_cascode family: the diode and its seven copies, L 2 um, one row
-    # between shorted dummies, on one gate bar. Fingers line up by their
-    # tops, drains go up to channel D and vdd sources down to the bus.
+    # mirror_cascode family: the diode XMmirror_cascode and the seven copies
+    # that feed the cascode gates, the low-range tail and the three feet, L
+    # 2 um, on one gate strip, in one row between shorted dummies. Fingers
+    # line up by their tops, drains go up to channel D and vdd sources down
+    # to the bus.
     # XMfoot_main (a) and XMladder_foot (b) share one diffusion with drain
     # contacts a b a b ... a, centred on the same finger.
     set x $left
@@ -1371,7 +1371,6 @@ proc bias {} {
     }
     set bar [gate_strip xtail_low 1 [expr {[finger xtail_low 0] - 0.2}] [expr {[finger xcascode_aux end] + 0.2}]]
     ties xmirror_cascode [span 0 8 2] $bar
-    set p2_end $x
 
     # ------------------------------------------------------------------------
     # Links, outputs and routing

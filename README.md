@@ -24,9 +24,11 @@ and driver bias are lowered for short links.
 Each block is one hand-written SPICE subcircuit in `spice/`. The driver,
 the main and auxiliary stages and the replica are drawn by `layout/core.tcl`
 from the kit's Magic device generators and are simulated from their
-extraction. The coils and the transformer are lumped coupled inductors with
-a Q of 10 at 2.44 GHz and stay outside the drawn core, as do the bias
-generator and the vdd decoupling.
+extraction. The bias generator is drawn there too and is checked on its own
+by `signoff/core.toml`, while the specification still simulates its
+schematic. The coils and the transformer are lumped coupled inductors with a
+Q of 10 at 2.44 GHz and stay outside the drawn core, as does the vdd
+decoupling.
 
 ## 2 Ports
 
@@ -144,8 +146,9 @@ fit and results are in the record of the complex-envelope model.
 | python/ustra_measure/ | Tone, P1dB, PAE, AM-AM and IMD3 measurements in numpy |
 | python/ustra_model/ | The model's fit, its Icarus runs and the two-tone command |
 | python/ustra_datasheet/ | The datasheet generator |
+| python/ustra_layout/ | Checks of the drawn blocks: the long resistors of the bias generator against the schematic |
 | model/ | The SystemVerilog model, its testbench and the generated tables |
-| tests/ | pytest tests of the measurements, and the planted faults in tests/cases/faults |
+| tests/ | pytest tests of the measurements and of the resistor check, and the planted faults in tests/cases/faults |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | sweeps/ | Configurations of the runs outside sign-off |
 | doc/ | Design review table, records of the runs outside sign-off, notes on design failures, the picture of the core |
