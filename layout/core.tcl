@@ -178,9 +178,9 @@ proc mim {name x y size {turn 0}} {
     device sky130_fd_pr__cap_mim_m3_1 $name $x $y $turn w $size l $size
 }
 
-proc poly_resistor {name x y width l {count 1} args} {
+proc poly_resistor {name x y width l {count 1}} {
     set kind sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
-    device $kind $name $x $y 0 w $width l $l nx $count {*}$args
+    device $kind $name $x $y 0 w $width l $l nx $count
 }
 
 # resistor terminal pad above (1) or below (-1)
