@@ -24,11 +24,11 @@ and driver bias are lowered for short links.
 Each block is one hand-written SPICE subcircuit in `spice/`. The driver,
 the main and auxiliary stages and the replica are drawn by `layout/core.tcl`
 from the kit's Magic device generators and are simulated from their
-extraction. The coils and the transformer are lumped coupled inductors with
-a Q of 10 at 2.44 GHz and stay outside the drawn core, as does the bias
-generator. The vdd decoupling is drawn as well and is checked alone in
-`signoff/core.toml`, but the benches of the specification still simulate its
-schematic.
+extraction, and so are the bias generator and the vdd decoupling. All of
+them are assembled with their wiring into one drawn cell, ustra_core, which
+the benches of the specification simulate from one extraction. The coils and
+the transformer are lumped coupled inductors with a Q of 10 at 2.44 GHz and
+stay outside the drawn core.
 
 ## 2 Ports
 
@@ -171,8 +171,9 @@ node order of each instance line with its `.subckt` line.
 | python/ustra_measure/ | Tone, P1dB, PAE, AM-AM and IMD3 measurements in numpy |
 | python/ustra_model/ | The model's fit, its Icarus runs and the two-tone command |
 | python/ustra_datasheet/ | The datasheet generator |
+| python/ustra_layout/ | Checks of the drawn blocks: the long resistors of the bias generator against the schematic |
 | model/ | The SystemVerilog model, its testbench and the generated tables |
-| tests/ | pytest tests of the measurements and the symbols, the planted faults in tests/cases/faults and the symbol schematic in tests/cases/symbol |
+| tests/ | pytest tests of the measurements, the resistor check and the symbols, the planted faults in tests/cases/faults and the symbol schematic in tests/cases/symbol |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | sweeps/ | Configurations of the runs outside sign-off |
 | doc/ | Design review table, records of the runs outside sign-off, notes on design failures, the picture of the core |
