@@ -5,7 +5,6 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 .include benches/bench_package.spice
 

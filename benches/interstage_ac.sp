@@ -5,7 +5,6 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 
 .param high_range=0 vccd=1.8 lscale=1
@@ -35,7 +34,7 @@ rsrc2   se2 0 50
 xbalun2 se2 rfin2_p rfin2_n bench_balun
 xgate   rfin2_p rfin2_n rfout2 range vdd vccd 0 0 ustra lscale={lscale}
 rload2  rfout2 0 50
-igate   xgate.xcore.xmain.g_n xgate.xcore.xmain.g_p dc 0 ac 1
+igate   xgate.xcore.xmain_g_n xgate.xcore.xmain_g_p dc 0 ac 1
 
 * ---------------------------------------------------------------------------
 * Each block alone
@@ -72,7 +71,7 @@ run
 * the differential voltage shows.
 let omega = 2*pi*frequency
 let y_total  = 2/(v(xdut.drv_p) - v(xdut.drv_n))
-let y_gate   = 2/(v(xgate.xcore.xmain.g_p) - v(xgate.xcore.xmain.g_n))
+let y_gate   = 2/(v(xgate.xcore.xmain_g_p) - v(xgate.xcore.xmain_g_n))
 let y_driver = 2/(v(ddrv_p) - v(ddrv_n))
 let y_main   = 2/(v(gmain_p) - v(gmain_n))
 let y_aux    = 2/(v(gaux_p) - v(gaux_n))

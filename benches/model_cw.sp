@@ -7,7 +7,6 @@
 * cells ahead of this deck and sets high_range, pav_dbm and ncycles.
 
 .include spice/ustra.spice
-.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 
 .param f0=2.44e9

@@ -9,7 +9,6 @@
 * from pav_first in pav_step dB.
 
 .include spice/ustra.spice
-.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 
 .param f0=2.44e9 tstep={ncycles/f0}

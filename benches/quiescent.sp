@@ -5,7 +5,6 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_core.spice
 
 .param high_range=1 vccd=1.8
 
@@ -26,10 +25,13 @@ xdut    rfin_p rfin_n rfout range vdd vccd 0 vss_aux ustra
 vvss_aux vss_aux 0 0
 rload   rfout 0 50
 
+* The stage nets below go by their flat names in the assembled core's
+* extraction (xdrv_d_p for xdrv.d_p), so the deck runs on the extraction only.
+
 .tran 10n 7u uic
 .save i(vvdd) i(vvccd) i(vvss_aux) v(xdut.xcore.vg_drv) v(xdut.xcore.vtail) v(xdut.xcore.vcas_drv) v(xdut.xcore.vg_main)
 + v(xdut.xcore.vcas_main) v(xdut.xcore.vg_aux) v(xdut.xcore.vcas_aux) v(xdut.xcore.load_on)
-+ v(xdut.xcore.xdrv.d_p) v(xdut.xcore.xmain.d_p) v(xdut.xcore.xaux.d_p) v(xdut.xcore.xdrv.tail)
++ v(xdut.xcore.xdrv_d_p) v(xdut.xcore.xmain_d_p) v(xdut.xcore.xaux_d_p) v(xdut.xcore.xdrv_tail)
 
 .control
 set num_threads=1
@@ -50,10 +52,10 @@ meas tran vcas_main_v find v(xdut.xcore.vcas_main) at=4u
 meas tran vg_aux_v    find v(xdut.xcore.vg_aux)    at=4u
 meas tran vcas_aux_v  find v(xdut.xcore.vcas_aux)  at=4u
 meas tran load_on_v   find v(xdut.xcore.load_on)   at=4u
-meas tran drv_cs_drain_v  find v(xdut.xcore.xdrv.d_p)  at=4u
-meas tran main_cs_drain_v find v(xdut.xcore.xmain.d_p) at=4u
-meas tran aux_cs_drain_v  find v(xdut.xcore.xaux.d_p)  at=4u
-meas tran drv_tail_v      find v(xdut.xcore.xdrv.tail)  at=4u
+meas tran drv_cs_drain_v  find v(xdut.xcore.xdrv_d_p)  at=4u
+meas tran main_cs_drain_v find v(xdut.xcore.xmain_d_p) at=4u
+meas tran aux_cs_drain_v  find v(xdut.xcore.xaux_d_p)  at=4u
+meas tran drv_tail_v      find v(xdut.xcore.xdrv_tail)  at=4u
 
 * settling: worst bias error 1 us after the supplies are up and 1 us after
 * RANGE flips, each against its settled value, in mV

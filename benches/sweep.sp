@@ -5,7 +5,6 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 
 .param high_range=1 vccd=1.8 lscale=1
@@ -50,7 +49,9 @@ set num_threads=1
 * Nets read by the stress checks
 * ---------------------------------------------------------------------------
 * Each net is named once, here. Only ports and labelled inner nets are read,
-* because an extracted leaf keeps no other names.
+* because an extraction keeps no other names. The assembled core is
+* extracted flat, so a child's net goes by its flat name (xdrv_g_p for
+* xdrv.g_p), and the deck runs on the extraction only.
 set drv_p      = xdut.drv_p
 set drv_n      = xdut.drv_n
 set pa_p       = xdut.pa_p
@@ -60,25 +61,25 @@ set vg_main    = xdut.xcore.vg_main
 set vtail      = xdut.xcore.vtail
 set load_on    = xdut.xcore.load_on
 set drive_foot = xdut.xcore.drive_foot
-set tail_drain = xdut.xcore.xreplica.tail_drain
-set drv_g_p    = xdut.xcore.xdrv.g_p
-set drv_g_n    = xdut.xcore.xdrv.g_n
-set drv_d_p    = xdut.xcore.xdrv.d_p
-set drv_d_n    = xdut.xcore.xdrv.d_n
-set drv_tail   = xdut.xcore.xdrv.tail
-set drv_vcas   = xdut.xcore.xdrv.vcas_l
-set drv_sw_p   = xdut.xcore.xdrv.sw_p
-set drv_sw_n   = xdut.xcore.xdrv.sw_n
-set main_g_p   = xdut.xcore.xmain.g_p
-set main_g_n   = xdut.xcore.xmain.g_n
-set main_d_p   = xdut.xcore.xmain.d_p
-set main_d_n   = xdut.xcore.xmain.d_n
-set main_vcas  = xdut.xcore.xmain.vcas_l
-set aux_g_p    = xdut.xcore.xaux.g_p
-set aux_g_n    = xdut.xcore.xaux.g_n
-set aux_d_p    = xdut.xcore.xaux.d_p
-set aux_d_n    = xdut.xcore.xaux.d_n
-set aux_vcas   = xdut.xcore.xaux.vcas_l
+set tail_drain = xdut.xcore.xreplica_tail_drain
+set drv_g_p    = xdut.xcore.xdrv_g_p
+set drv_g_n    = xdut.xcore.xdrv_g_n
+set drv_d_p    = xdut.xcore.xdrv_d_p
+set drv_d_n    = xdut.xcore.xdrv_d_n
+set drv_tail   = xdut.xcore.xdrv_tail
+set drv_vcas   = xdut.xcore.xdrv_vcas_l
+set drv_sw_p   = xdut.xcore.xdrv_sw_p
+set drv_sw_n   = xdut.xcore.xdrv_sw_n
+set main_g_p   = xdut.xcore.xmain_g_p
+set main_g_n   = xdut.xcore.xmain_g_n
+set main_d_p   = xdut.xcore.xmain_d_p
+set main_d_n   = xdut.xcore.xmain_d_n
+set main_vcas  = xdut.xcore.xmain_vcas_l
+set aux_g_p    = xdut.xcore.xaux_g_p
+set aux_g_n    = xdut.xcore.xaux_g_n
+set aux_d_p    = xdut.xcore.xaux_d_p
+set aux_d_n    = xdut.xcore.xaux_d_n
+set aux_vcas   = xdut.xcore.xaux_vcas_l
 set vcas_main  = xdut.xcore.vcas_main
 set vcas_drv   = xdut.xcore.vcas_drv
 set vcas_aux   = xdut.xcore.vcas_aux

@@ -5,7 +5,6 @@
 * ============================================================================
 
 .include spice/ustra.spice
-.include spice/ustra_core.spice
 .include benches/bench_balun.spice
 
 .param high_range=1 vccd=1.8

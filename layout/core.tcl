@@ -55,6 +55,11 @@ proc tag {name layer x y {port 0}} {
     set ::label([cellname list self],$name) [list [grid [X $x]] [grid $y] $layer]
 }
 
+# one contact of the given via layer centred on (x, y), large enough for a cut
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 # generator device centred on (x, y), returning its guard ring's centre line
 proc device {kind name x y turn args} {
     # gencell edits an instance of the same name in any loaded cell, so every
@@ -1556,26 +1561,19 @@ proc net_y {cell net y0} {expr {$y0 + [lindex $::label($cell,$net) 1]}}
 
 # via2 at a replica port, and a metal3 riser to its fan-out row
 proc riser {x y row} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$row + 0.25}]
-    rect via3 [expr {$x - 0.1}] [expr {$row - 0.1}] [expr {$x + 0.1}] [expr {$row + 0.1}]
-    rect metal4 [expr {$x - 0.2}] [expr {$row - 0.25}] [expr {$x + 0.2}] [expr {$row + 0.25}]
-}
-
-# metal4 run from the channel at x to the east end at (x_end, y), joined to
-# the channel vertical by via3
-proc feed {x y x_end} {
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] $x_end [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$row + 0.2}]
+    via via3 $x $row
+    rect metal4 [expr {$x - 0.3}] [expr {$row - 0.3}] [expr {$x + 0.3}] [expr {$row + 0.3}]
 }
 
 # lead on metal2 from a stage's bias terminal at (x, y) west past the stage's
 # outer vss strap, then up to metal4 outside the stage
 proc stage_lead {x y} {
     rect metal2 -92.4 [expr {$y - 0.4}] $x [expr {$y + 0.4}]
-    rect via2 -92.1 [expr {$y - 0.1}] -91.9 [expr {$y + 0.1}]
+    via via2 -92.0 $y
     rect metal3 -97.0 [expr {$y - 0.3}] -91.7 [expr {$y + 0.3}]
-    rect via3 -96.7 [expr {$y - 0.1}] -96.5 [expr {$y + 0.1}]
+    via via3 -96.6 $y
 }
 
 proc assembly {} {
@@ -1663,7 +1661,7 @@ proc assembly {} {
     rect metal1 -0.2 118.75 0.2 119.35
     stack 1 3 -0.2 118.8 0.2 119.3
     rect metal3 -61.0 118.75 -0.2 119.35
-    foreach y [list 40.8 57.3 119.05] {rect via3 -60.7 [expr {$y - 0.1}] -60.5 [expr {$y + 0.1}]}
+    foreach y [list 40.8 57.3 119.05] {via via3 -60.6 $y}
     rect metal2 -62.5 0 -56.0 1.0
     stack 2 4 -62.3 0.2 -61.7 0.8
     rect metal4 -62.5 0 -61.5 6.6
@@ -1711,6 +1709,15 @@ proc assembly {} {
         set bias_y [expr {$top_y - $by2 * 0.005}]
         put ustra_bias xbias $bias_x $bias_y
         load ustra_core
+
+        # range and vccd on the west edge, vss rail to the trunk
+        foreach net {range vccd} port {7 9} {
+            lassign $::pin(ustra_bias,$net) px1 py1 px2 py2
+            tag $net metal4 [expr {$bias_x + ($px1 + $px2) / 2.0}] [expr {$bias_y + ($py1 + $py2) / 2.0}] $port
+        }
+        lassign $::pin(ustra_bias,vss) px1 py1 px2 py2
+        rect metal4 [expr {$bias_x + $px2 - 2.0}] [expr {$bias_y + $py1}] [expr {$trunk + 12.0}] [expr {$bias_y + $py2}]
+        rect via4 [expr {$trunk + 0.4}] [expr {$bias_y + $py1 + 0.4}] [expr {$trunk + 11.6}] [expr {$bias_y + $py2 - 0.4}]
     }
 
     # channel, one metal3 vertical a net, metal4 runs east to each load and
@@ -1722,14 +1729,14 @@ proc assembly {} {
             lassign $feed name y x_end
             if {$name ne $net} continue
             rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] $x_end [expr {$y + 0.3}]
-            rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            via via3 $x $y
             lappend ys $y
         }
         if {[info exists ::pin(ustra_bias,$net)]} {
             lassign $::pin(ustra_bias,$net) px1 py1 px2 py2
             set y [expr {$bias_y + ($py1 + $py2) / 2.0}]
             rect metal4 [expr {$bias_x + $px1}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-            rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            via via3 $x $y
             lappend ys $y
         }
         set ys [lsort -real $ys]
