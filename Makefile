@@ -44,7 +44,7 @@ REPORT  := awk -v figures='$(FIGURES)' ' \
       split(items[i], pair, "="); printf "%-19s %-20s %s\n", corner, pair[1], pair[2]; shown++ } } \
   END { if (void || !shown) { print "no figures: see the run log above" > "/dev/stderr"; exit 1 } }'
 
-.PHONY: venv typical corners test check crossings interstage imd3 layout core model twotone datasheet clean
+.PHONY: venv typical corners test check crossings interstage imd3 layout extracted core model twotone datasheet clean
 
 venv: $(VENV)/.ready
 
@@ -58,14 +58,14 @@ $(VENV)/.ready:
 # Drive sweeps
 # ----------------------------------------------------------------------------
 
-typical: venv layout
+typical: venv extracted
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner tt --at high_range=$(HIGH_RANGE) --samples 0 \
 	  --out build/typical > build/typical.log; \
 	grep -h '^step:' build/typical/spec/sweep/tt_*/post.log | sed 's/^step: //'; \
 	$(REPORT) build/typical.log || { cat build/typical.log; exit 1; }
 
-corners: venv layout
+corners: venv extracted
 	@mkdir -p build
 	@$(SIGNOFF) sim signoff/ustra.toml sweep --corner $(CORNERS) --at high_range=$(HIGH_RANGE) --samples 0 \
 	  -j $(CORES) --out build/corners > build/corners.log; \
@@ -78,7 +78,7 @@ corners: venv layout
 test: venv
 	OPENBLAS_NUM_THREADS=1 PYTHONPATH=python $(PYTHON) -m pytest -p no:cacheprovider tests
 
-check: test layout
+check: test extracted
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
@@ -96,7 +96,7 @@ check: test layout
 # 10 % low and 10 % high. The figures are printed and gate nothing.
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_hot_rc_low,ff_cold_rc_high
 
-crossings: venv layout
+crossings: venv extracted
 	@mkdir -p build/crossings; \
 	for bench in quiescent sweep stability cm_kick function; do \
 	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --at high_range=0,1 \
@@ -112,18 +112,16 @@ crossings: venv layout
 # Interstage admittance, outside sign-off
 # ----------------------------------------------------------------------------
 # Per-side admittance at the driver drains and the main gates, and of each
-# block alone, with the interstage resonance, at the five corners in the
-# extracted and the schematic view.
+# block alone, with the interstage resonance, at the five corners. The whole
+# amplifier is the assembled core's extraction, which the deck probes by its
+# flat net names, so there is no schematic view. The blocks alone are
+# schematic, because the assembled core hides the layouts of its children.
 
-interstage: venv layout
+interstage: venv extracted
 	@mkdir -p build/interstage; \
-	for view in extracted schematic; do \
-	  flag=$$(test $$view = schematic && echo --schematic); \
-	  $(SIGNOFF) sim sweeps/ustra_sweeps.toml interstage_ac --corner tt,$(CORNERS) --at high_range=$(HIGH_RANGE) \
-	    $$flag -j $(CORES) --out build/interstage/$$view > build/interstage/$$view.log; \
-	  echo; echo "$$view:"; grep "^interstage_ac " build/interstage/$$view.log \
-	    || { cat build/interstage/$$view.log; exit 1; }; \
-	done
+	$(SIGNOFF) sim sweeps/ustra_sweeps.toml interstage_ac --corner tt,$(CORNERS) --at high_range=$(HIGH_RANGE) \
+	  -j $(CORES) --out build/interstage/extracted > build/interstage/extracted.log; \
+	grep "^interstage_ac " build/interstage/extracted.log || { cat build/interstage/extracted.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Transistor two-tone IMD3, outside sign-off
@@ -136,7 +134,7 @@ interstage: venv layout
 
 IMD3_BELOW ?= 1
 
-imd3: venv layout
+imd3: venv extracted
 	@mkdir -p build
 	@$(SIGNOFF) sim sweeps/ustra_sweeps.toml twotone --corner tt,$(CORNERS) --at high_range=1 \
 	  --at nlevels=4 --at below=$(IMD3_BELOW) --samples 0 -j 5 --out build/imd3 > build/imd3.log; \
@@ -153,6 +151,13 @@ imd3: venv layout
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+
+# The benches simulate Magic's flat extraction of ustra_core with the equal
+# fingers of each transistor merged into one instance, which gives the same
+# figures in an eighth of the time.
+extracted: venv layout
+	$(SIGNOFF) extract signoff/ustra_core.toml ustra_core
+	PYTHONPATH=python $(PYTHON) -m ustra_layout.parallel build/extracted/ustra_core.spice build/extracted/ustra_core_merged.spice
 
 core: venv
 	$(MAKE) layout
@@ -171,7 +176,7 @@ MODEL_CORNERS := tt,$(CORNERS)
 POUT          ?= 6
 CORNER        ?= tt
 
-model: venv layout
+model: venv extracted
 	@mkdir -p build model/tables
 	@$(SIGNOFF) sim signoff/ustra.toml model --corner $(MODEL_CORNERS) --at high_range=0,1 \
 	  --samples 0 -j $(CORES) --out build/model > build/model.log; \
