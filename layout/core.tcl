@@ -1606,14 +1606,25 @@ proc assembly {} {
         rect metal4 -30.7 0 -29.9 17.8
         tag rfin_$side metal4 -30.3 0.5 $rfin_port
 
-        # pa collectors of both stages to one strap, out on the north edge
+        # pa collectors of both stages to one strap, out on the north edge,
+        # on metal3 alone where they pass the collectors' east end
         foreach y0 [list $main_y $aux_y] {
-            rect {metal3 metal4} -104.0 [expr {$y0 + 101.1}] -80.0 [expr {$y0 + 108.7}]
-            rect via3 -103.6 [expr {$y0 + 101.5}] -94.4 [expr {$y0 + 108.3}]
-            rect via4 -103.6 [expr {$y0 + 101.5}] -94.4 [expr {$y0 + 108.3}]
+            rect metal3 -116.0 [expr {$y0 + 101.1}] -80.0 [expr {$y0 + 108.7}]
+            rect metal4 -116.0 [expr {$y0 + 101.1}] -105.0 [expr {$y0 + 108.7}]
+            rect via3 -115.6 [expr {$y0 + 101.5}] -106.4 [expr {$y0 + 108.3}]
+            rect via4 -115.6 [expr {$y0 + 101.5}] -106.4 [expr {$y0 + 108.3}]
         }
-        rect metal5 -104.0 [expr {$main_y + 101.1}] -94.0 $top_y
-        tag pa_$side metal5 -99.0 [expr {$top_y - 1.0}] $pa_port
+        rect metal5 -116.0 [expr {$main_y + 101.1}] -106.0 $top_y
+        tag pa_$side metal5 -111.0 [expr {$top_y - 1.0}] $pa_port
+
+        # The drv strap crosses the main pa run on its way to the auxiliary
+        # stage. The stage's gain would multiply their coupling, which
+        # detuned the interstage by 3 %, so a vss plate on metal4 lies
+        # between them, tied to the cascode guard-ring strap below.
+        set y [expr {$main_y + 101.1}]
+        rect metal4 -89.5 [expr {$y - 0.6}] -81.9 [expr {$y + 8.2}]
+        rect metal4 -90.2 [expr {$main_y + 93.0}] -88.8 [expr {$y - 0.6}]
+        stack 1 4 -90.1 [expr {$main_y + 93.1}] -88.9 [expr {$main_y + 93.7}]
 
     }
     set ::flip 1
@@ -1665,8 +1676,12 @@ proc assembly {} {
     rect metal2 -62.5 0 -56.0 1.0
     stack 2 4 -62.3 0.2 -61.7 0.8
     rect metal4 -62.5 0 -61.5 6.6
+    # The gate-bias lead of each power stage runs down the axis and west
+    # below the DC blocks, because under their bottom plates it added 13 fF
+    # from each gate to vg_main.
     foreach y0 [list $main_y $aux_y] {
-        stage_lead -1.8 [expr {$y0 + 52.0}]
+        rect metal2 -0.3 [expr {$y0 + 40.0}] 0.3 [expr {$y0 + 52.4}]
+        stage_lead 0.3 [expr {$y0 + 40.3}]
         stack 1 2 35.35 [expr {$y0 + 30.9}] 35.75 [expr {$y0 + 31.7}]
         stage_lead 35.75 [expr {$y0 + 31.3}]
     }
@@ -1693,9 +1708,9 @@ proc assembly {} {
         [list vcas_drv  57.3                     -60.4] \
         [list load_on   119.05                   -60.4] \
         [list vcas_main [expr {$main_y + 31.3}]  -96.4] \
-        [list vg_main   [expr {$main_y + 52.0}]  -96.4] \
+        [list vg_main   [expr {$main_y + 40.3}]  -96.4] \
         [list vcas_aux  [expr {$aux_y + 31.3}]   -96.4] \
-        [list vg_aux    [expr {$aux_y + 52.0}]   -96.4]
+        [list vg_aux    [expr {$aux_y + 40.3}]   -96.4]
 
     # bias generator west of the channel, its vdd rail on the north edge
     set nets {vg_drv vtail vcas_drv load_on vg_main vcas_main vg_aux vcas_aux
@@ -1746,8 +1761,8 @@ proc assembly {} {
 
     # north vdd line, down to the supply bank on metal5
     rect metal4 [expr {$bias_east - 1.0}] [expr {$top_y - 3.0}] 122.0 $top_y
-    rect via4 111.0 [expr {$top_y - 2.6}] 121.0 [expr {$top_y - 0.4}]
-    rect metal5 110.0 320.0 [expr {$supply_x + 2.0}] $top_y
+    rect via4 118.4 [expr {$top_y - 2.6}] 121.6 [expr {$top_y - 0.4}]
+    rect metal5 118.0 320.0 [expr {$supply_x + 2.0}] $top_y
     tag vdd metal4 -60.0 [expr {$top_y - 1.5}] 8
 
     # supply bank, its west straps the east vss trunk and the vdd feed
