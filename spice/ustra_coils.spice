@@ -5,14 +5,16 @@
 * drawn core. Each winding, measured at its own ends as it is used, has a Q
 * of 10 at 2.44 GHz: the centre-tapped halves carry wL(1+k)/Q each, since
 * their coupling puts 2L(1+k) between the ends but only two halves of loss.
-* lint puts the interstage resonance 2 to 3 % under 2.44 GHz on the
-* extracted capacitance of the drawn leaves, so that windings 10 % low and
-* 10 % high detune it about equally. lpri, lsec and csec_w give each drain
-* about 103 ohm in parallel at tt with the drain capacitance tuning it, and
-* the least transformer loss that load allows. csec_w gives about 1.2 pF.
+* lint and lpri are centred on the extraction of the assembled core, whose
+* drawn wiring replaced the estimated wire loads of the drawn leaves. lint
+* puts the interstage resonance where it was on those leaves, so that
+* windings 10 % low and 10 % high detune it about equally. lpri, lsec and
+* csec_w give each drain about 108 ohm in parallel at tt with the drain
+* capacitance tuning it, and the least transformer loss that load allows.
+* csec_w gives about 1.2 pF.
 
 .subckt ustra_coils drv_p drv_n pa_p pa_n rfout vdd vss
-+ lint=3.8n kint=0.6 lpri=1.68n kpri=0.6 lsec=3.1n ksec=0.716 csec_w=24.2 lscale=1
++ lint=3.71n kint=0.6 lpri=1.75n kpri=0.6 lsec=3.1n ksec=0.716 csec_w=24.2 lscale=1
 
 * series loss of a winding for a Q of 10 at 2.44 GHz, per henry
 .param wq={2*3.14159265*2.44e9/10}
