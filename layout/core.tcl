@@ -1535,8 +1535,9 @@ set aux_y     250.0
 set top_y     362.3
 set replica_x -131.5
 set replica_y [expr {$main_y + 82.8}]
-set trunk     -148.0
-set channel   -152.0
+set trunk     -156.0
+set trunk_w   20.0
+set channel   -160.0
 set supply_x  124.0
 
 # place a cell with its own origin at (x, y) under the instance name given
@@ -1577,7 +1578,7 @@ proc stage_lead {x y} {
 }
 
 proc assembly {} {
-    global main_y aux_y top_y replica_x replica_y trunk channel supply_x
+    global main_y aux_y top_y replica_x replica_y trunk trunk_w channel supply_x
     load ustra_core
     put ustra_driver  xdrv     0 0
     put ustra_main    xmain    0 $main_y
@@ -1630,9 +1631,10 @@ proc assembly {} {
     set ::flip 1
 
     # west vss trunk
-    rect metal5 $trunk 0 [expr {$trunk + 12.0}] $top_y
-    tag vss metal5 [expr {$trunk + 6.0}] 0.5 10
-    tag vss metal5 [expr {$trunk + 6.0}] [expr {$top_y - 1.0}]
+    set trunk_east [expr {$trunk + $trunk_w}]
+    rect metal5 $trunk 0 $trunk_east $top_y
+    tag vss metal5 [expr {$trunk + $trunk_w / 2.0}] 0.5 10
+    tag vss metal5 [expr {$trunk + $trunk_w / 2.0}] [expr {$top_y - 1.0}]
 
     # driver vdd rail east to the supply bank's vdd strap
     rect metal4 40.0 133.0 93.4 134.6
@@ -1644,11 +1646,18 @@ proc assembly {} {
     set east [expr {$supply_x + 12.0}]
     rect metal4 $trunk 34.9 $east 37.0
     rect via3 -59.5 35.1 59.5 36.8
-    rect via4 [expr {$trunk + 0.4}] 35.3 [expr {$trunk + 11.6}] 36.6
+    rect via4 [expr {$trunk + 0.4}] 35.3 [expr {$trunk_east - 0.4}] 36.6
     set y [expr {$main_y + 73.3}]
     rect metal4 $trunk $y $east [expr {$y + 3.4}]
     rect via3 -93.0 [expr {$y + 0.2}] 93.0 [expr {$y + 3.2}]
-    rect via4 [expr {$trunk + 0.4}] [expr {$y + 0.4}] [expr {$trunk + 11.6}] [expr {$y + 3.0}]
+
+    # The main stage returns its source current along the band to the west
+    # trunk and to the supply bank's vss strap. Outside the drv straps the
+    # band doubles on 10 um of metal5, so that it carries the peak current.
+    foreach {x1 x2} [list $trunk -89.6 89.6 [expr {$supply_x - 1.6}]] {
+        rect metal5 $x1 [expr {$y - 3.0}] $x2 [expr {$y + 7.0}]
+        rect via4 [expr {$x1 + 0.4}] [expr {$y + 0.4}] [expr {$x2 - 0.4}] [expr {$y + 3.0}]
+    }
 
     # replica vss rail up to the main vss band
     set y [expr {$replica_y - 7.25}]
@@ -1731,8 +1740,8 @@ proc assembly {} {
             tag $net metal4 [expr {$bias_x + ($px1 + $px2) / 2.0}] [expr {$bias_y + ($py1 + $py2) / 2.0}] $port
         }
         lassign $::pin(ustra_bias,vss) px1 py1 px2 py2
-        rect metal4 [expr {$bias_x + $px2 - 2.0}] [expr {$bias_y + $py1}] [expr {$trunk + 12.0}] [expr {$bias_y + $py2}]
-        rect via4 [expr {$trunk + 0.4}] [expr {$bias_y + $py1 + 0.4}] [expr {$trunk + 11.6}] [expr {$bias_y + $py2 - 0.4}]
+        rect metal4 [expr {$bias_x + $px2 - 2.0}] [expr {$bias_y + $py1}] [expr {$trunk + $trunk_w}] [expr {$bias_y + $py2}]
+        rect via4 [expr {$trunk + 0.4}] [expr {$bias_y + $py1 + 0.4}] [expr {$trunk + $trunk_w - 0.4}] [expr {$bias_y + $py2 - 0.4}]
     }
 
     # channel, one metal3 vertical a net, metal4 runs east to each load and

@@ -118,6 +118,7 @@ def test_figures_of_compressing_sweep(compressing):
         "gain_expansion_db": 0.2,
         "psat_dbm":          15.7,
         "pae_6dbm_pct":      pae[0] + reach * (pae[1] - pae[0]),
+        "i_main_p1db_ma":    1e3 * (IBLK[1] + p1db * (IBLK[2] - IBLK[1])),
         "i_main_6dbm_ma":    1e3 * (IBLK[0] + reach * (IBLK[1] - IBLK[0])),
         "i_main_peak_ma":    1e3 * max(IBLK),
     }
@@ -152,7 +153,7 @@ def test_notes_for_missing_figures(tmp_path):
     assert values["gain_db"] == pytest.approx(12.0, abs=1e-3)
     assert values["psat_dbm"] == pytest.approx(1.9, abs=1e-3)
     notes = [line for line in result.stdout.splitlines() if line.startswith("note:")]
-    for name in ("op1db_dbm", "ip1db_dbm", "pae_p1db_pct", "pae_6dbm_pct", "i_main_6dbm_ma"):
+    for name in ("op1db_dbm", "ip1db_dbm", "pae_p1db_pct", "pae_6dbm_pct", "i_main_p1db_ma", "i_main_6dbm_ma"):
         assert name not in values
         assert any(name in note for note in notes), name
 

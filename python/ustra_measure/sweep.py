@@ -191,6 +191,8 @@ def report(steps, blocks):
     ]
     for name in blocks:
         currents = [step.block_ma[name] for step in steps]
+        at_p1db = None if result.position is None else value_at_position(currents, result.position)
+        figures.append((f"i_{name}_p1db_ma", at_p1db, no_p1db))
         figures.append((f"i_{name}_6dbm_ma", value_at_output(pout, currents, TARGET_DBM), no_target))
         figures.append((f"i_{name}_peak_ma", max(currents), None))
 
@@ -222,7 +224,7 @@ def parse_arguments(argv):
     parser.add_argument("--vccd", required=True, type=float, help="vccd supply (V)")
     parser.add_argument("--block", action="append", default=[], type=block_argument,
                         metavar="NAME=COLUMN",
-                        help="report the current of COLUMN at 6 dBm (i_NAME_6dbm_ma) and its largest step mean (i_NAME_peak_ma)")
+                        help="report the current of COLUMN at P1dB (i_NAME_p1db_ma), at 6 dBm (i_NAME_6dbm_ma) and its largest step mean (i_NAME_peak_ma)")
     arguments = parser.parse_args(argv)
 
     for name in ("freq", "cycles", "rl"):
