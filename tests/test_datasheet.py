@@ -16,6 +16,7 @@ from ustra_datasheet import generate, sheet  # noqa: E402
 # cut down to the cell lines that give its view. The case holds what a run
 # keeps under spec/, a folder name that git ignores, so each test copies it.
 CASE    = Path(__file__).resolve().parent / "cases" / "datasheet"
+LEF     = CASE / "ustra_core.lef"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 DRAWN   = {"ustra_driver", "ustra_main", "ustra_aux", "ustra_replica"}
 
@@ -33,7 +34,7 @@ def run(tmp_path):
 
 
 def main(tmp_path, signoff, pdk="1.0.493"):
-    return generate.main(["--run", "test run", "--pdk", pdk, "--signoff", str(signoff),
+    return generate.main(["--run", "test run", "--pdk", pdk, "--signoff", str(signoff), "--lef", str(LEF),
                           "--out", str(tmp_path / "datasheet.md"), "--work", str(tmp_path / "work")])
 
 
@@ -87,6 +88,28 @@ def test_datasheet_of_the_case(tmp_path, run):
     assert "| Quiescent current " in text and "| not run " in text
     assert all((tmp_path / "datasheet" / name).stat().st_size > 10000
                for name in ("sweep_high.png", "sweep_low.png", "amam_high.png"))
+    assert "drawn cell of 200 by 100 um (0.020 mm2)" in text
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in text.splitlines() if line.startswith("| `")]
+    assert ["`drv_p`", "met5", "south", "40.0 to 45.0", "0.0 to 20.0"] in cells
+    assert ["`range`", "met4", "west", "0.0 to 4.0", "40.0 to 42.0"] in cells
+    assert "| main stage, p side, to the south vss pin of the west trunk " in text
+
+
+def test_outline_and_drops():
+    width, height, pins = generate.outline(LEF)
+    assert (width, height) == (200.0, 100.0)
+    assert [(pin.name, pin.edge) for pin in pins] == [("drv_p", "south"), ("pa_p", "north"), ("range", "west")]
+    rows = sheet.drop_rows({"tt": (20.0, 8.0), "ss_cold": (30.0, 4.0)})
+    assert rows[0][2:] == ["15", rows[0][2:][1], "ss_cold"]
+    assert float(rows[0][3]) == pytest.approx(15.0 * float(rows[0][1]), rel=1e-3)
+    assert rows[-1][2] == "8" and rows[-1][4] == "tt"
+
+
+def test_pin_off_the_edge_fails(tmp_path, run):
+    lef = tmp_path / "inner.lef"
+    lef.write_text(LEF.read_text().replace("RECT -60.000 0.000 -55.000 20.000", "RECT -60.000 5.000 -55.000 20.000"))
+    with pytest.raises(ValueError):
+        generate.outline(lef)
 
 
 @pytest.mark.parametrize("pdk", ["", "release", "1"])

@@ -23,6 +23,7 @@ CONFIG  = ROOT / "signoff" / "ustra.toml"
 TOP     = ROOT / "spice" / "ustra.spice"
 PACKAGE = ROOT / "benches" / "bench_package.spice"
 LAYOUT  = ROOT / "doc" / "layout_core.png"
+LEF     = ROOT / "build" / "layout" / "ustra_core.lef"
 GRID_DB = 0.25   # model drive step of the AM-AM plot
 SCALE   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 SPANS   = {frozenset({1.0}): "high range", frozenset({0.0}): "low range", frozenset({0.0, 1.0}): "both ranges"}
@@ -203,6 +204,43 @@ def ports():
     return [[f"`{word}`", *sheet.PORTS[word]] for word in words if "=" not in word]
 
 
+def outline(path):
+    # size and pins of the abstract, each pin's first shape from the lower-left corner
+    text = Path(path).read_text()
+    origin = [float(value) for value in re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", text, re.M).groups()]
+    width, height = (float(value) for value in re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M).groups())
+    pins = []
+    for name, body in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        layer = re.search(r"LAYER\s+(\S+)\s*;", body)[1]
+        x1, y1, x2, y2 = (float(value) for value in re.search(r"RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", body).groups())
+        x1, x2 = x1 + origin[0], x2 + origin[0]
+        y1, y2 = y1 + origin[1], y2 + origin[1]
+        edges = [edge for edge, touches in (("south", y1 <= 0.01), ("north", y2 >= height - 0.01),
+                                            ("west", x1 <= 0.01), ("east", x2 >= width - 0.01)) if touches]
+        if not edges:
+            raise ValueError(f"pin {name} of {path} lies on no edge")
+        pins.append(sheet.Pin(name, layer, edges[0], x1, y1, x2, y2))
+    if not pins:
+        raise ValueError(f"{path} holds no pin")
+    return width, height, pins
+
+
+def ground_currents(run, corners):
+    # main-stage source current at the high-range P1dB drive, both sides, mA:
+    # the primary's current less the auxiliary stage's, which returns on vss_aux
+    found = {}
+    for corner in corners:
+        folder = run_folder(run, "sweep", f"{corner['name']} high_range=1")
+        if corner["name"] != "tt" and not folder.is_dir():
+            continue
+        figures = printed(folder / "post.log")
+        if not {"i_pa_p1db_ma", "i_aux_p1db_ma"} <= figures.keys():
+            raise ValueError(f"the high-range sweep at {corner['name']} printed no i_pa_p1db_ma or i_aux_p1db_ma")
+        found[corner["name"]] = (float(figures["i_pa_p1db_ma"]) - float(figures["i_aux_p1db_ma"]),
+                                 float(figures["i_aux_p1db_ma"]))
+    return found
+
+
 def imd3(corners, values, path):
     with open(path, newline="") as handle:
         transistors = {entry["corner"]: entry for entry in csv.DictReader(handle)}
@@ -226,6 +264,7 @@ def generate(arguments):
     curves, model_view = model_curves(run, corners, drawn, Path(arguments.work))
     names, bondwire, compared = ports(), package(), imd3(corners, values, arguments.imd3)
     loads = drain_load(run, corners)
+    abstract, grounds = outline(arguments.lef), ground_currents(run, corners)
     if not LAYOUT.is_file():
         raise FileNotFoundError(f"{LAYOUT} is missing")
 
@@ -246,7 +285,7 @@ def generate(arguments):
 
     out.write_text(sheet.datasheet(names, corners, bondwire, loads, arguments.pdk, lines, label,
                                    [(path.relative_to(out.parent), caption) for path, caption in figures],
-                                   os.path.relpath(LAYOUT, out.parent.resolve()), compared))
+                                   os.path.relpath(LAYOUT, out.parent.resolve()), compared, abstract, grounds))
     return [out, *(path for path, _ in figures)]
 
 
@@ -259,6 +298,7 @@ def main(argv=None):
     parser.add_argument("--imd3", default="doc/imd3_transistors.csv", help="transistor two-tone IMD3 per corner")
     parser.add_argument("--out", default="doc/datasheet.md", help="datasheet, its plots go to a folder beside it")
     parser.add_argument("--work", default="build/datasheet", help="work folder of the model runs")
+    parser.add_argument("--lef", default=str(LEF), help="LEF abstract of ustra_core that make layout writes")
     arguments = parser.parse_args(argv)
     if not re.fullmatch(r"\d+(\.\d+)+", arguments.pdk):
         parser.error(f"--pdk {arguments.pdk!r} is not an open_pdks release")

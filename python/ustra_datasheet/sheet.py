@@ -45,16 +45,17 @@ The sign-off corners are listed below.
 
 The table below gives every specification row with the values of {run}. Min and Max are taken over every
 corner, range and mismatch sample that the conditions name, and Typ is the value at tt, or the span of the tt
-values where tt gives several. Stretch rows are reported but gate nothing. In the extracted core the
-driver, main and auxiliary stages and the replica are extracted from the drawn layout (capacitance only), while
-the coils, the bias generator and the vdd decoupling stay schematic. The g5v0d10v5 limit is the 5.5 V gate rating
-of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), held for gate to drain as well.
+values where tt gives several. Stretch rows are reported but gate nothing. In the extracted core every block
+but the windings is one flat extraction of the drawn ustra_core with its wiring (capacitance only, the equal
+fingers of each transistor merged into one instance), while the coils stay lumped and schematic. The g5v0d10v5
+limit is the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), held
+for gate to drain as well.
 
 {characteristics}
 
 ## 5 Plots
 
-The drive sweeps of both ranges and the model against its fit points are shown below, with the drawn core.
+The drive sweeps of both ranges and the model against its fit points are shown below.
 
 {figures}
 
@@ -65,6 +66,28 @@ tones 5 MHz apart. The model figures are the row imd3_high of {run}. The differe
 transistors'.
 
 {imd3}
+
+## 7 Layout
+
+ustra_core holds every block but the windings in one drawn cell of {width} by {height} um ({area} mm2). The
+driver, the main stage and the auxiliary stage stand on one axis, with the replica beside the main stage, the bias
+generator and its routing channel to the west and the supply bank to the east. The interstage coil attaches to
+drv_p and drv_n on the south edge and the combining transformer to pa_p and pa_n on the north edge, each pair
+mirrored about the stage axis. The auxiliary stage stands on its own substrate region (SKY130 layer 81/53), so
+vss_aux stays apart from vss inside the core and must be joined to it at the pad. The pins of the LEF abstract
+that make layout writes are listed below, placed from the lower-left corner of the cell.
+
+{pins}
+
+The extraction is capacitance only, so the resistance of the ground straps is not simulated. The table gives
+the estimated DC drop from the centre of each common-source array to its pin at the high-range P1dB drive, from
+the sheet resistance of the straps and the stage currents of {run}, at the corner of the largest current. Each
+main-stage side carries half of the main stage's source current, the primary's current less the auxiliary
+stage's.
+
+{drops}
+
+{layout_figure}
 """
 
 PORTS = {
@@ -122,6 +145,30 @@ SETTINGS = {"lscale": "windings scaled by", "pav_first": "first drive (dBm)", "n
 
 # limits, every value and the values at tt
 Line = namedtuple("Line", "figure group parameter conditions minimum maximum values typical unit result")
+Pin  = namedtuple("Pin", "name layer edge x1 y1 x2 y2")
+
+# ----------------------------------------------------------------------------
+# Ground paths of the power stages
+# ----------------------------------------------------------------------------
+# Each path runs from the centre of a common-source array to its pin, as a
+# list of segments: length (um) and the metals side by side, each as sheet
+# resistance (ohm per square, Magic's figures for sky130) and width (um).
+# The figures follow the straps of layout/core.tcl.
+
+MET2, MET3, MET4, MET5 = 0.125, 0.047, 0.047, 0.029
+STAGE_BUS = [(MET2, 4.0), (MET3, 4.0), (MET4, 3.4)]
+GROUND_PATHS = {
+    "main stage, p side, to the south vss pin of the west trunk": [
+        (51.5, STAGE_BUS), (41.5, [(MET4, 3.4), (MET5, 10.0)]), (213.0, [(MET5, 20.0)])],
+    "main stage, n side, to the south vss pin of the supply bank's strap": [
+        (51.5, STAGE_BUS), (29.5, [(MET4, 3.4), (MET5, 10.0)]), (213.0, [(MET3, 12.0), (MET4, 12.0)])],
+}
+AUX_SIDE  = [(43.0, STAGE_BUS)]                 # each side to the axis
+AUX_TRUNK = [(36.0, [(MET5, 6.0)])]            # both sides, up the axis to vss_aux
+
+
+def resistance(segments):
+    return sum(length / sum(width / sheet for sheet, width in metals) for length, metals in segments)
 
 
 # ----------------------------------------------------------------------------
@@ -163,7 +210,26 @@ def figures(line):
 # Document
 # ----------------------------------------------------------------------------
 
-def datasheet(ports, corners, package, loads, pdk, lines, run, plots, layout, imd3):
+def pin_rows(pins):
+    return [[f"`{pin.name}`", pin.layer, pin.edge, f"{pin.x1:.1f} to {pin.x2:.1f}", f"{pin.y1:.1f} to {pin.y2:.1f}"]
+            for pin in pins]
+
+
+def drop_rows(grounds):
+    main_corner = max(grounds, key=lambda corner: grounds[corner][0])
+    aux_corner = max(grounds, key=lambda corner: grounds[corner][1])
+    rows = []
+    for path, segments in GROUND_PATHS.items():
+        ohms, milliamps = resistance(segments), grounds[main_corner][0] / 2.0
+        rows.append([path, f"{ohms:.3f}", number(milliamps), number(ohms * milliamps), main_corner])
+    milliamps = grounds[aux_corner][1]
+    volts = resistance(AUX_SIDE) * milliamps / 2.0 + resistance(AUX_TRUNK) * milliamps
+    rows.append(["auxiliary stage, both sides, to vss_aux on the north edge",
+                 f"{volts / milliamps:.3f}" if milliamps else "", number(milliamps), number(volts), aux_corner])
+    return rows
+
+
+def datasheet(ports, corners, package, loads, pdk, lines, run, plots, layout, imd3, abstract, grounds):
     def span(key, form):
         found = [corner[key] if key in corner else corner["params"][key] for corner in corners]
         return f"{form(min(found))} to {form(max(found))}"
@@ -190,8 +256,12 @@ def datasheet(ports, corners, package, loads, pdk, lines, run, plots, layout, im
             rows.append([f"**{line.group}**", *[""] * 7])
         rows.append([line.parameter, line.conditions, limit(line), *figures(line), line.unit, line.result])
 
-    plots = [*plots, (layout, "The drawn core (ustra_driver, ustra_main, ustra_aux and ustra_replica), built by "
-                              "make layout and pictured from its GDS.")]
+    layout_number = len(plots) + 1
+    layout_figure = (f"![Figure {layout_number}]({layout})\n\n*Figure {layout_number}. The assembled core "
+                     "ustra_core, built by make layout and pictured from its GDS by layout/picture.py: bias "
+                     "generator and channel to the west, driver, main and auxiliary stages on the axis, supply bank "
+                     "to the east.*")
+    width, height, pins = abstract
     imd3_rows = [[corner, "not run" if model is None else number(model), transistor["imd3_6dbm_dbc"],
                   "" if model is None else f"{model - float(transistor['imd3_6dbm_dbc']):+.2f}",
                   transistor["view"], transistor["run"]] for corner, model, transistor in imd3]
@@ -206,4 +276,8 @@ def datasheet(ports, corners, package, loads, pdk, lines, run, plots, layout, im
         figures="\n\n".join(f"![Figure {index}]({path})\n\n*Figure {index}. {caption}*"
                             for index, (path, caption) in enumerate(plots, start=1)),
         imd3=table(["Corner", "Model (dBc)", "Transistors (dBc)", "Difference (dB)", "Transistor view",
-                    "Transistor run"], imd3_rows))
+                    "Transistor run"], imd3_rows),
+        width=number(width), height=number(height), area=f"{width * height * 1e-6:.3f}",
+        pins=table(["Pin", "Layer", "Edge", "x (um)", "y (um)"], pin_rows(pins)),
+        drops=table(["Path", "Resistance (ohm)", "Current (mA)", "Drop (mV)", "Corner"], drop_rows(grounds)),
+        layout_figure=layout_figure)
