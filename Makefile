@@ -193,17 +193,21 @@ twotone: venv
 # Datasheet
 # ----------------------------------------------------------------------------
 # doc/datasheet.md and its plots in doc/datasheet, from the last whole run of
-# signoff/ustra.toml. Every figure names the run by the commit checked out
-# now, so run this on the commit that was signed off. PDK_VERSION is the kit's
-# open_pdks release, and an empty one fails the target.
+# signoff/ustra.toml, with the picture of the core (doc/layout_core.png) and
+# its pins from the LEF abstract that make layout writes. Every figure names
+# the run by the commit checked out now, so run this on the commit that was
+# signed off. PDK_VERSION is the kit's open_pdks release, and an empty one
+# fails the target.
 
 DATASHEET_RUN := build/signoff/ustra
 IMD3_CSV      := doc/imd3_transistors.csv
 PDK_INFO      := $(PDK_ROOT)/sky130A/.config/nodeinfo.json
 PDK_VERSION    = $(shell $(HOST_PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["build"]["open_pdks"])' $(PDK_INFO) 2>/dev/null)
 
-datasheet: venv
+datasheet: venv layout
 	@test -n "$(PDK_VERSION)" || { echo "no open_pdks release in $(PDK_INFO)" >&2; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE, a python with the klayout module, is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/picture.py
 	@commit=$$(git rev-parse --short HEAD) || exit 1; \
 	OPENBLAS_NUM_THREADS=1 PYTHONPATH=python $(PYTHON) -m ustra_datasheet \
 	  --signoff $(DATASHEET_RUN) --imd3 $(IMD3_CSV) --pdk "$(PDK_VERSION)" \
