@@ -13,7 +13,8 @@ read from the plan and the specification later (N1 and N2). N3 was found in
 simulation while the first transistor-level cut was brought up. The first
 cut itself was then reviewed against the drawn core it must become (C1 to
 C7), and the drawn and extracted core with its model and datasheet (D1 to
-D7). Each finding is listed with
+D7), and the plan to draw the whole IP but its windings (E1 to E5). Each
+finding is listed with
 the case that fails, its severity, what was changed and the row or run that
 covers it. A run named here is a ``signoff run signoff/ustra.toml`` row in CI
 unless it says otherwise.
@@ -295,6 +296,53 @@ unless it says otherwise.
      - The row takes the largest mean over the measured cycles of one step
        (i_aux_peak_ma of the sweep measurement).
      - aux_off_low and aux_off_low_mismatch.
+   * - E1
+     - A third range from bias alone cannot reach 6 % PAE at 0 dBm with
+       108 ohm per drain and a transformer loss of 1.17 dB.
+     - serious
+     - No third range is built. It waits for a switched output network or
+       tap with the integrated transformer.
+     - Nothing is built to cover yet.
+   * - E2
+     - The circuit faults patched the stage instance lines of
+       spice/ustra.spice, which moved into the drawn ustra_core, where a
+       schematic-only patch breaks LVS or leaves the extraction unchanged.
+     - serious
+     - Each circuit fault patches the instance line of
+       spice/ustra_core.spice and the matching feed line of the assembly in
+       layout/core.tcl (aux_ladder_width the resistor in spice/ustra_bias.spice
+       and in the bias generator's drawing), rebuilt by make extracted.
+     - The faults of ustra.toml on the assembled core: aux_bias_short,
+       main_bias_on_aux and bias_taps_swapped_low_range caught;
+       bias_taps_swapped and aux_ladder_width listed misses.
+   * - E3
+     - In one flat extraction every guard ring meets the substrate, which
+       shorts vss_aux to vss.
+     - serious
+     - The auxiliary stage and its rings stand on their own substrate region
+       (isosub, layer 81/53), with capacitance-only extraction, and vss_aux
+       is its own pin in the LEF.
+     - lvs of ustra_core; own row aux_current_split of ustra_core.toml, the
+       auxiliary idle current at vss_aux in the high range over that of the
+       leaf extraction (0.986 to 1.006 over the corners).
+   * - E4
+     - The replica was a child of ustra_bias but is drawn beside the main
+       array, so no configuration could hold the planned hierarchy.
+     - serious
+     - ustra_replica is an instance of ustra_core, with ports on ustra_bias
+       for its nets. core.toml lists the leaves only, and
+       signoff/ustra_core.toml includes the locked ustra_core.limits.toml
+       and lists ustra_core alone with its LEF.
+     - lvs, lef and lock of ustra_core.toml; lvs of every leaf in core.toml.
+   * - E5
+     - CI time: the finger-by-finger extraction of the assembled core ran
+       every bench about 1.8 times slower, about 45 minutes of CI.
+     - serious
+     - The benches simulate the extraction with the equal fingers of each
+       transistor merged into one instance (design-failure note on the
+       simulation time of the assembled core). No row moved to another
+       bench.
+     - The CI wall time in the closing note.
 
 2 Changes since the plan
 ------------------------
@@ -409,3 +457,30 @@ have not had a review of their own.
    * - Model fit sweep with a lead-in step and 10 cycles a step, and
        off-grid CW checks
      - D6.
+
+The drawing of the whole IP but its windings changed the design in the ways
+listed below. They have not had a review of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Reason
+   * - ustra_core holds the driver, both stages, the bias generator, the
+       replica and the supply bank, drawn and assembled in layout/core.tcl;
+       ustra is ustra_core plus ustra_coils
+     - E4, and every figure now holds the wiring between the blocks.
+   * - The estimated wire loads of ustra.spice and ustra_supply.spice are
+       gone
+     - The drawn wiring replaces them.
+   * - Interstage 3.71 nH, primary halves 1.75 nH
+     - Re-centred on the assembled extraction (design-failure note on the
+       wiring of the assembled core against the interstage).
+   * - The replica stands west of ustra_main, level with its common-source
+       row
+     - No room beside the array inside the stage outline (design-failure
+       note on the replica beside the main array).
+   * - The sweep measurement reports each block current at P1dB
+     - The datasheet's estimate of the ground-path IR drop.
+

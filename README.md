@@ -21,14 +21,14 @@ and driver bias are lowered for short links.
                                                       ustra_supply (vdd decoupling, 87 pF)
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`. The driver,
-the main and auxiliary stages and the replica are drawn by `layout/core.tcl`
-from the kit's Magic device generators and are simulated from their
-extraction, and so are the bias generator and the vdd decoupling. All of
-them are assembled with their wiring into one drawn cell, ustra_core, which
-the benches of the specification simulate from one extraction. The coils and
-the transformer are lumped coupled inductors with a Q of 10 at 2.44 GHz and
-stay outside the drawn core.
+Each block is one hand-written SPICE subcircuit in `spice/`. Every block
+but the windings is drawn by `layout/core.tcl` from the kit's Magic device
+generators and assembled with its wiring into one drawn cell, ustra_core
+(`spice/ustra_core.spice`), with an LEF abstract and xschem symbols for the
+integrator. The benches of the specification simulate one flat extraction of
+ustra_core. The coils and the transformer are lumped coupled inductors with
+a Q of 10 at 2.44 GHz, outside the drawn core, and `ustra` is ustra_core
+plus the windings.
 
 ## 2 Ports
 
@@ -105,7 +105,17 @@ machine's sign-off command `signoff`, which judges every row of the
 specification over the corners and checks the drawn core. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which
-`make check` prints.
+`make check` prints. There are three configurations: `signoff/core.toml`
+checks each drawn block alone, `signoff/ustra_core.toml` the assembled core
+with its abstract, and `signoff/ustra.toml` the specification.
+
+The benches simulate Magic's flat extraction of ustra_core, which
+`make extracted` takes from `signoff extract` and writes with the equal
+fingers of each transistor merged into one instance (`m` copies, and the
+kit's `mult` for their mismatch). With capacitance-only extraction those
+fingers share all four nets, so the figures are those of the finger-by-finger
+netlist, about eight times faster. Inner nets of the core are read by their
+flat names (`xdrv_g_p` for `xdrv.g_p`), so the decks run on the extraction.
 
 Run the main job, the high-range drive sweep at the typical corner on the
 extracted core, which prints the step table and the figures. Like every
@@ -123,14 +133,15 @@ The other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make corners RANGE=low` | The drive sweep at the four outer corners, each figure named with its corner |
-| `make layout` | Draws the core into build/layout |
-| `make core` | Draws the core, runs drc, lvs, pex and the block rows of `signoff/core.toml`, then a short sweep at tt on the extraction |
+| `make layout` | Draws every block and the assembled core into build/layout, with the LEF abstract of ustra_core |
+| `make extracted` | Draws the core and writes its merged extraction to build/extracted |
+| `make core` | Draws the core, runs drc, lvs, pex and the block rows of `signoff/core.toml` and `signoff/ustra_core.toml`, then a short sweep at tt on the extraction |
 | `make crossings` | Each bench once at the crossing corners of `sweeps/crossings.toml`, then the high-range sweep at ss_cold and ff_hot with every winding 10 % low and 10 % high, outside sign-off |
-| `make interstage RANGE=low` | Admittance at the driver drains and the main gates, and of each block alone, with the interstage resonance, at the five corners in the extracted and the schematic view |
+| `make interstage RANGE=low` | Admittance at the driver drains and the main gates on the extracted core, and of each block alone from its schematic, with the interstage resonance, at the five corners |
 | `make imd3` | Transistor two-tone IMD3 against output power at the five corners, outside sign-off |
 | `make model` | Fits the model at the five corners in both ranges on the extracted core, writes model/tables and prints each run's figures |
 | `make twotone POUT=6` | Drives the model with two tones 5 MHz apart at POUT dBm total output and prints IMD3 (high range and tt unless `RANGE=` and `CORNER=` say otherwise) |
-| `make datasheet` | Builds doc/datasheet.md and its plots from the last whole run of `signoff run signoff/ustra.toml` and the transistor IMD3 record |
+| `make datasheet` | Builds doc/datasheet.md and its plots from the last whole run of `signoff run signoff/ustra.toml` and the transistor IMD3 record, and the picture of the core (needs `PYTHON_EXE`, a Python with the klayout module) |
 
 The model (`model/ustra_model.sv`) is a real-number SystemVerilog block with
 the complex envelopes of the source and of the load voltage as its ports and
@@ -171,9 +182,9 @@ node order of each instance line with its `.subckt` line.
 | python/ustra_measure/ | Tone, P1dB, PAE, AM-AM and IMD3 measurements in numpy |
 | python/ustra_model/ | The model's fit, its Icarus runs and the two-tone command |
 | python/ustra_datasheet/ | The datasheet generator |
-| python/ustra_layout/ | Checks of the drawn blocks: the long resistors of the bias generator against the schematic |
+| python/ustra_layout/ | The long resistors of the bias generator against the schematic, and the merge of parallel fingers in the extraction |
 | model/ | The SystemVerilog model, its testbench and the generated tables |
-| tests/ | pytest tests of the measurements, the resistor check and the symbols, the planted faults in tests/cases/faults and the symbol schematic in tests/cases/symbol |
+| tests/ | pytest tests of the measurements, the layout checks, the datasheet and the symbols, the planted faults in tests/cases/faults and the other test inputs in tests/cases |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | sweeps/ | Configurations of the runs outside sign-off |
 | doc/ | Design review table, records of the runs outside sign-off, notes on design failures, the picture of the core |
