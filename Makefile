@@ -129,8 +129,8 @@ interstage: venv extracted
 # IMD3 at 6 dBm total output at the five corners, high range, on the extracted
 # core, four drive levels from IMD3_BELOW dB below the small-signal estimate
 # (1 dB brackets 6 dBm at every corner with the ladder-foot bias). Each corner
-# prints imd3_6dbm_dbc and its drive levels. A run takes about 37 minutes
-# with nothing else running, so the corners go in parallel.
+# prints imd3_6dbm_dbc and its drive levels. The corners go in parallel, and
+# a run takes about 4 minutes.
 
 IMD3_BELOW ?= 1
 
@@ -170,7 +170,7 @@ core: venv
 # ----------------------------------------------------------------------------
 # The model bench of signoff/ustra.toml at the five corners in both ranges, on
 # the extracted core. Each run's table goes to model/tables, and each run
-# prints its figures. A run takes 2 to 3 minutes on one core.
+# prints its figures. A run takes about half a minute on one core.
 
 MODEL_CORNERS := tt,$(CORNERS)
 POUT          ?= 6
