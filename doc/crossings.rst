@@ -47,14 +47,12 @@ ranges. Nothing there gates CI.
 2 Results
 ---------
 
-The figures below come from ``make crossings CORES=2``, run as the first
-command on a fresh clone of the tree at commit 60d811a on 2026-12-23 (coils
-at a Q of 10, nMOS load switches, low-range tail raised 15 %, auxiliary tap
-0.65), with the driver, main and auxiliary stages and the replica simulated
-from their extracted layout and the coils, bias generator and vdd decoupling
-from the schematic, with no mismatch. The run took 28 minutes on two cores
-while other runs shared the machine. The high-range drive sweep gives the
-first table.
+The figures below come from ``make crossings CORES=8``, run in the working
+tree at commit 1fdbb8b on 2026-12-23 (the assembled core, its windings
+re-centred at 3.71 nH and 1.75 nH), with every block but the windings
+simulated from the merged extraction of ustra_core and the coils from the
+schematic, with no mismatch. The run took 2.9 minutes on eight cores with
+nothing else running. The high-range drive sweep gives the first table.
 
 .. list-table::
    :header-rows: 1
@@ -69,39 +67,39 @@ first table.
    * - Gain (dB)
      - at least 16
      - 20.1
-     - 18.3
-     - 17.7
-     - 22.2
+     - 18.4
+     - 17.8
+     - 22.3
    * - Output P1dB (dBm)
      - at least 13
-     - 17.4
-     - 15.8
-     - 15.7
      - 17.3
+     - 15.6
+     - 15.5
+     - 17.2
    * - PAE at P1dB (%)
      - at least 12
-     - 36.0
-     - 31.8
-     - 30.7
-     - 35.6
+     - 35.7
+     - 31.2
+     - 30.1
+     - 35.4
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
-     - 1.567
+     - 1.566
      - 1.479
      - 1.577
      - 1.461
    * - Largest g5v0d10v5 gate voltage (V)
      - at most 5.5
      - 3.77
-     - 3.92
-     - 3.68
+     - 3.97
+     - 3.74
      - 4.07
    * - Largest junction forward voltage (V)
      - at most 0.3
-     - 0.082
-     - 0.153
-     - 0.170
-     - 0.073
+     - 0.080
+     - 0.151
+     - 0.166
+     - 0.072
 
 The low-range drive sweep gives the second table.
 
@@ -117,22 +115,22 @@ The low-range drive sweep gives the second table.
      - ff_cold_rc_high
    * - PAE at 6 dBm output (%)
      - at least 8
-     - 9.8
+     - 9.9
+     - 11.2
      - 11.0
-     - 10.9
-     - 10.0
+     - 10.2
    * - Auxiliary current, largest step (mA)
      - at most 0.1
      - 0.0003
-     - 0.0717
-     - 0.0878
+     - 0.0601
+     - 0.0610
      - 0.0002
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
      - 1.437
-     - 1.321
-     - 1.554
-     - 1.347
+     - 1.323
+     - 1.551
+     - 1.346
    * - Largest junction forward voltage (V)
      - at most 0.3
      - 0.000
@@ -161,10 +159,10 @@ as the worst of both ranges unless the figure names its range.
      - 12.4
    * - Bias error 1 us after power-up (mV)
      - at most 10
-     - 0.11
+     - 0.14
      - 0.12
-     - 0.13
-     - 0.07
+     - 0.12
+     - 0.10
    * - Bias error 1 us after RANGE flips (mV)
      - at most 10
      - 0.09
@@ -173,34 +171,34 @@ as the worst of both ranges unless the figure names its range.
      - 0.09
    * - Auxiliary idle current, low range (uA)
      - at most 10
-     - 0.008
+     - 0.009
      - 0.019
      - 0.012
-     - 0.006
+     - 0.007
    * - Auxiliary idle current, high range (uA), for reference
      -
-     - 76
-     - 805
-     - 513
-     - 108
+     - 75
+     - 809
+     - 511
+     - 110
    * - Least Rollett K
      - at least 1
-     - 9378
-     - 7652
-     - 9660
-     - 6551
+     - 7384
+     - 6451
+     - 8107
+     - 5014
    * - Largest magnitude of delta
      - at most 1
-     - 0.125
+     - 0.126
+     - 0.115
      - 0.114
-     - 0.114
-     - 0.127
+     - 0.128
    * - Common-mode decay (dB)
      - at least 20
-     - 61
+     - 59
      - 58
-     - 55
-     - 64
+     - 56
+     - 63
 
 The function bench, which starts every corner from a supply ramp, gives
 the output power at -10 dBm available input in the fourth table. The
@@ -225,17 +223,18 @@ run too, and is listed for reference.
      - 12.4
    * - Low range
      -
-     - 6.6
-     - 4.5
-     - 5.1
+     - 6.3
+     - 4.4
+     - 4.8
      - 6.8
 
 Every row holds at every crossing. The auxiliary stage's largest step
-current in the low range comes closest, 0.088 mA at ss_hot_rc_low and
-0.072 mA at ff_hot_3v0 against the 0.1 mA of aux_off_low: the low-range
+current in the low range comes closest, 0.061 mA at ss_hot_rc_low and
+0.060 mA at ff_hot_3v0 against the 0.1 mA of aux_off_low: the low-range
 tail swings the grounded auxiliary gates furthest at the top of the drive,
 and at 85 C with low resistors or at 3.0 V they near their threshold there.
-
+On the drawn leaves at commit 60d811a, with estimated wire loads, the same
+figure read 0.088 mA at ss_hot_rc_low and 0.072 mA at ff_hot_3v0.
 On the tree at commit 1eeaae4, with the low-range tail raised 20 %, the same
 figure read 0.128 mA at ss_hot_rc_low and 0.101 mA at ff_hot_3v0. Four
 attempts followed, each a low-range sweep at those two corners on a scratch
@@ -295,41 +294,43 @@ ff_hot with every winding's inductance scaled by 0.9 and by 1.1 (lscale).
    * - Gain (dB)
      - at least 16
      - 17.5
-     - 17.2
-     - 19.5
+     - 17.3
+     - 19.6
      - 19.2
    * - Output P1dB (dBm)
      - at least 13
-     - 15.3
-     - 14.1
-     - 17.7
+     - 15.1
+     - 13.9
      - 17.6
+     - 17.4
    * - PAE at P1dB (%)
      - at least 12
-     - 33.3
-     - 27.6
-     - 34.2
-     - 32.9
+     - 33.1
+     - 27.2
+     - 33.9
+     - 32.6
    * - Largest nfet_01v8 terminal voltage (V)
      - at most 1.8
      - 1.502
      - 1.502
      - 1.569
-     - 1.570
+     - 1.569
    * - Largest g5v0d10v5 gate voltage (V)
      - at most 5.5
      - 3.07
      - 3.07
-     - 4.77
-     - 5.00
+     - 4.82
+     - 5.06
    * - Largest junction forward voltage (V)
      - at most 0.3
-     - 0.079
-     - 0.072
-     - 0.161
-     - 0.139
+     - 0.078
+     - 0.070
+     - 0.160
+     - 0.136
 
-Every row holds. The output P1dB at ss_cold falls to 14.1 dBm with the
-windings 10 % high, 1.1 dB above its limit, where the interstage resonates
-about 7 % under 2.44 GHz. The same sweep at ff_cold, run apart on a scratch
-copy, is in the note on the ff_cold gain droop.
+Every row holds. The output P1dB at ss_cold falls to 13.9 dBm with the
+windings 10 % high, 0.9 dB above its limit, where the interstage resonates
+about 7 % under 2.44 GHz, and the g5v0d10v5 gate voltage at ff_hot with the
+windings 10 % high reaches 5.06 V against 5.5 V. The same sweep at ff_cold,
+run apart on a scratch copy on the drawn leaves, is in the note on the
+ff_cold gain droop.
