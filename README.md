@@ -58,42 +58,46 @@ drive referred to the die ground and the supply and load on the board.
 ## 4 Results
 
 The table below gives the binding rows of the specification with their
-worst corner, from a whole `signoff run signoff/ustra.toml` (the command
-that `.ci/run` runs) made on a fresh clone of this tree at commit 60d811a
-on 2026-12-23; it took 22.2 minutes on 8 cores with nothing else running.
-Every row of the configuration was met. In every bench row the driver, the
-main and auxiliary stages and the replica are simulated from their
-extracted layout (capacitance only), and the coils, the bias generator and
-the vdd decoupling from the schematic, so signoff calls each figure "met on
-the schematic". The model rows come from the SystemVerilog model, fitted in
-the same run to the extracted core at each corner. Each winding of the
-coils has the specified Q of 10. Every other row, with Min, Typ and Max and
-its conditions, is in the [datasheet](doc/datasheet.md).
+worst corner, from the whole `signoff run signoff/ustra.toml` that `.ci/run`
+made on a fresh clone of this tree at commit a58051b on 2026-12-23. The
+whole CI took 7.1 minutes on 8 cores with nothing else running. Every row of
+the configuration was met. Every bench row is simulated on one extraction of
+the drawn ustra_core (capacitance only), which holds every block and the
+wiring between them, with the coils from the schematic, so signoff calls
+each figure "met on the schematic". The model rows come from the
+SystemVerilog model, fitted in the same run to that extraction at each
+corner. Each winding of the coils has the specified Q of 10. Every other
+row, with Min, Typ and Max and its conditions, is in the
+[datasheet](doc/datasheet.md).
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| High-range transducer gain, extracted core | at least 16 dB | 16.8 dB | ss_hot high_range=1 | 0.803 dB |
-| High-range output P1dB, extracted core | at least 13 dBm | 14.9 dBm | ss_cold high_range=1 | 1.9 dB |
-| High-range PAE at P1dB, extracted core | at least 12 % | 31.38 % | ss_cold high_range=1 | 19.4 points |
-| Low-range PAE at 6 dBm output | at least 8 % | 9.117 % | ff_hot high_range=0 | 1.12 points |
-| High-range quiescent current, typical, 10 samples | at most 45 mA | 15.69 mA | tt high_range=1 sample 7 | 29.3 mA |
-| Rollett K, high range, 0.5 to 8 GHz | at least 1 | 8537 | ff_cold high_range=1 | 8536 |
-| Magnitude of delta, high range, 0.5 to 8 GHz | at most 1 | 0.1278 | ss_hot high_range=1 | 0.872 |
-| Rollett K, low range, 0.5 to 8 GHz | at least 1 | 5815 | ff_cold high_range=0 | 5814 |
-| Magnitude of delta, low range, 0.5 to 8 GHz | at most 1 | 0.1212 | ss_hot high_range=0 | 0.879 |
-| High-range IMD3 at 6 dBm output, model | at most -25 dBc | -28.91 dBc | ss_cold | 3.91 dB |
-| Model against the extracted core at the P1dB drive | at most 0.5 dB | 0.04318 dB | ff_cold | 0.457 dB |
+| High-range transducer gain, extracted core | at least 16 dB | 16.86 dB | ss_hot high_range=1 | 0.864 dB |
+| High-range output P1dB, extracted core | at least 13 dBm | 14.7 dBm | ss_cold high_range=1 | 1.7 dB |
+| High-range PAE at P1dB, extracted core | at least 12 % | 31.07 % | ss_cold high_range=1 | 19.1 points |
+| Low-range PAE at 6 dBm output | at least 8 % | 9.222 % | ff_hot high_range=0 | 1.22 points |
+| High-range quiescent current, typical, 10 samples | at most 45 mA | 15.78 mA | tt high_range=1 sample 10 | 29.2 mA |
+| Rollett K, high range, 0.5 to 8 GHz | at least 1 | 6536 | ff_cold high_range=1 | 6535 |
+| Magnitude of delta, high range, 0.5 to 8 GHz | at most 1 | 0.1286 | ss_hot high_range=1 | 0.871 |
+| Rollett K, low range, 0.5 to 8 GHz | at least 1 | 4838 | ff_cold high_range=0 | 4837 |
+| Magnitude of delta, low range, 0.5 to 8 GHz | at most 1 | 0.122 | ss_hot high_range=0 | 0.878 |
+| High-range IMD3 at 6 dBm output, model | at most -25 dBc | -29.14 dBc | ss_cold | 4.14 dB |
+| Model against the extracted core at the P1dB drive | at most 0.5 dB | 0.05663 dB | ff_cold | 0.443 dB |
 
 The run ended in `SIGNOFF OPEN` because two planted faults aimed at
 imd3_high are not caught, and both stand in `signoff/pending` as listed
 misses. In bias_taps_swapped the main and auxiliary stages exchange their
 gate biases, which only exchanges their names, since the two stages are
 the same circuit. In aux_ladder_width the upper resistor of the auxiliary
-gate ladder is written at twice its width, which takes the model's IMD3 at
-6 dBm to -25.22 dBc at ss_cold, 0.22 dB inside the limit. The faults
-aux_bias_short, main_bias_on_aux and bias_taps_swapped_low_range were
-caught. `signoff run signoff/core.toml` ends in `SIGNOFF PASS`. Outside
-sign-off, `make crossings` holds every row at the four crossing corners
+gate ladder is written and drawn at twice its width, which takes the
+model's IMD3 at 6 dBm to -25.48 dBc at ss_cold, 0.48 dB inside the limit.
+The faults aux_bias_short, main_bias_on_aux and bias_taps_swapped_low_range
+were caught, each patched into both the schematic and the drawing.
+`signoff run signoff/core.toml` (every drawn block alone, with the layout
+fault dc_block_quarter) and `signoff run signoff/ustra_core.toml` (the
+assembled core with its LEF abstract, its row aux_current_split and the
+layout fault aux_cascode_on_main) end in `SIGNOFF PASS`. Outside sign-off,
+`make crossings` holds every row at the four crossing corners
 ([record of the crossing corners](doc/crossings.rst)).
 
 ## 5 Use

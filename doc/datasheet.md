@@ -46,7 +46,7 @@ and is lossless.
 | Load              | 50 ohm at rfout                                                                                                                  |
 | Source            | 50 ohm, through the bench balun to 100 ohm differential                                                                          |
 | Package           | 1 nH and 0.1 ohm in series with each of vdd and vss, in the stability and common-mode testbenches                                |
-| Drain load        | 103.2 ohm in parallel per drain at tt (94.25 to 115.4 ohm over the corners), tuned by 1.078 pF of drain capacitance, coils alone |
+| Drain load        | 107.5 ohm in parallel per drain at tt (98.17 to 120.2 ohm over the corners), tuned by 1.034 pF of drain capacitance, coils alone |
 | PDK               | SKY130 (sky130A), open_pdks 1.0.493                                                                                              |
 
 The sign-off corners are listed below.
@@ -61,90 +61,127 @@ The sign-off corners are listed below.
 
 ## 4 Electrical characteristics
 
-The table below gives every specification row with the values of signoff run signoff/ustra.toml, commit 60d811a. Min and Max are taken over every
+The table below gives every specification row with the values of signoff run signoff/ustra.toml in .ci/run on a fresh clone, commit a58051b. Min and Max are taken over every
 corner, range and mismatch sample that the conditions name, and Typ is the value at tt, or the span of the tt
-values where tt gives several. Stretch rows are reported but gate nothing. In the extracted core the
-driver, main and auxiliary stages and the replica are extracted from the drawn layout (capacitance only), while
-the coils, the bias generator and the vdd decoupling stay schematic. The g5v0d10v5 limit is the 5.5 V gate rating
-of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), held for gate to drain as well.
+values where tt gives several. Stretch rows are reported but gate nothing. In the extracted core every block
+but the windings is one flat extraction of the drawn ustra_core with its wiring (capacitance only, the equal
+fingers of each transistor merged into one instance), while the coils stay lumped and schematic. The g5v0d10v5
+limit is the 5.5 V gate rating of the SKY130 documentation (Device Details, 5.0V/10.5V NMOS and PMOS FET), held
+for gate to drain as well.
 
-| Parameter                    | Conditions                                                                                                                       | Limit        | Min       | Typ                  | Max     | Unit | Result        |
-|------------------------------|----------------------------------------------------------------------------------------------------------------------------------|--------------|-----------|----------------------|---------|------|---------------|
-| **High range**               |                                                                                                                                  |              |           |                      |         |      |               |
-| Output power                 | -10 dBm available, after supply ramp, extracted core, tt                                                                         | at least 6   | 9.339     | 9.339                | 9.339   | dBm  | met           |
-| Output power                 | -10 dBm available, after supply ramp, extracted core, every corner                                                               | at least 6   | 7.192     | 9.339                | 12.64   | dBm  | met           |
-| Small-signal gain            | high range, transducer gain at the lowest drive, extracted core, every corner                                                    | at least 16  | 16.8      | 19.17                | 22.93   | dB   | met           |
-| Output P1dB                  | high range, extracted core, every corner                                                                                         | at least 13  | 14.9      | 17                   | 17.62   | dBm  | met           |
-| PAE at P1dB                  | high range, extracted core, every corner                                                                                         | at least 12  | 31.38     | 35.37                | 35.37   | %    | met           |
-| **Low range**                |                                                                                                                                  |              |           |                      |         |      |               |
-| PAE at 6 dBm output          | low range, extracted core, every corner                                                                                          | at least 8   | 9.117     | 10.35                | 11.66   | %    | met           |
-| PAE at 6 dBm output          | low range, spot sweep, extracted core, tt, 8 mismatch samples, drive steps 10, first drive (dBm) -13                             | at least 8   | 10.32     | 10.32 to 10.37       | 10.37   | %    | met           |
-| PAE at 6 dBm output          | low range, spot sweep, extracted core, ss_hot, ff_hot, windings scaled by 0.9                                                    | at least 8   | 8.541     |                      | 9.221   | %    | met           |
-| PAE at 6 dBm output          | low range, spot sweep, extracted core, ss_hot, ff_hot, windings scaled by 1.1                                                    | at least 8   | 8.9       |                      | 8.954   | %    | met           |
-| **Stability**                |                                                                                                                                  |              |           |                      |         |      |               |
-| Rollett K                    | high range, least over 0.5 to 8 GHz, with package, extracted core, every corner                                                  | at least 1   | 8537      | 10162                | 11454   |      | met           |
-| Rollett K                    | low range, least over 0.5 to 8 GHz, with package, extracted core, every corner                                                   | at least 1   | 5815      | 9194                 | 12011   |      | met           |
-| Magnitude of delta           | high range, largest over 0.5 to 8 GHz, with package, extracted core, every corner                                                | at most 1    | 0.1102    | 0.1102               | 0.1278  |      | met           |
-| Magnitude of delta           | low range, largest over 0.5 to 8 GHz, with package, extracted core, every corner                                                 | at most 1    | 0.1027    | 0.1027               | 0.1212  |      | met           |
-| Common-mode ringing decay    | both ranges, 10 ns after a drain kick, with package, extracted core, every corner                                                | at least 20  | 58.12     | 60.28 to 82.39       | 83.05   | dB   | met           |
-| **Bias**                     |                                                                                                                                  |              |           |                      |         |      |               |
-| Quiescent current            | high range, vdd, no drive, extracted core, tt, 10 mismatch samples                                                               | at most 45   | 13.47     | 13.47 to 15.69       | 15.69   | mA   | met           |
-| Quiescent current            | low range, vdd, no drive, extracted core, tt                                                                                     | at most 10   | 3.936     | 3.936                | 3.936   | mA   | met (stretch) |
-| Auxiliary stage idle current | low range, no drive, extracted core, every corner                                                                                | at most 10   | 0.001478  | 0.008781             | 0.01876 | uA   | met           |
-| Auxiliary stage current      | low range, largest mean over one drive step, extracted core, every corner                                                        | -0.01 to 0.1 | 0.0002111 | 0.001065             | 0.05081 | mA   | met           |
-| Auxiliary stage current      | low range, largest mean over one step, spot sweep, extracted core, tt, 8 mismatch samples, drive steps 10, first drive (dBm) -13 | -0.01 to 0.1 | 0.0005813 | 0.0005813 to 0.00269 | 0.00269 | mA   | met           |
-| Bias settling error          | both ranges, 1 us after a 1 us supply ramp, extracted core, every corner                                                         | at most 10   | 0.0002    | 0.0069 to 0.145      | 0.21    | mV   | met           |
-| Bias settling error          | both ranges, 1 us after range changes, extracted core, every corner                                                              | at most 10   | 0.0065    | 0.0169 to 0.1        | 0.1618  | mV   | met           |
-| **Stress**                   |                                                                                                                                  |              |           |                      |         |      |               |
-| nfet_01v8 voltage            | high range, any two terminals, whole drive sweep, extracted core, every corner                                                   | at most 1.8  | 1.458     | 1.535                | 1.572   | V    | met           |
-| nfet_01v8 voltage            | low range, any two terminals, whole drive sweep, extracted core, every corner                                                    | at most 1.8  | 1.323     | 1.408                | 1.475   | V    | met           |
-| g5v0d10v5 gate voltage       | high range, to drain or source, whole drive sweep, extracted core, every corner                                                  | at most 5.5  | 3.071     | 3.812                | 4.937   | V    | met           |
-| g5v0d10v5 gate voltage       | low range, to drain or source, whole drive sweep, extracted core, every corner                                                   | at most 5.5  | 3.443     | 3.783                | 4.361   | V    | met           |
-| Junction forward voltage     | high range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                  | at most 0.3  | 0.07835   | 0.1132               | 0.1538  | V    | met           |
-| Junction forward voltage     | low range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                   | at most 0.3  | 0         | 0                    | 0       | V    | met           |
-| **Model**                    |                                                                                                                                  |              |           |                      |         |      |               |
-| Output power error           | high range, CW transistor run at P1dB, model fitted on the extracted core, every corner                                          | at most 0.5  | 0.000449  | 0.0416               | 0.04318 | dB   | met           |
-| Output power error           | high range, CW transistor run 6 dB below the P1dB drive, model fitted on the extracted core, every corner                        | at most 0.5  | 0.004155  | 0.01079              | 0.03181 | dB   | met           |
-| Output power error           | low range, CW transistor run at -19 dBm, model fitted on the extracted core, every corner                                        | at most 0.5  | 0.0001856 | 0.007232             | 0.01283 | dB   | met           |
-| Output power error           | low range, CW transistor run near 6 dBm output, model fitted on the extracted core, every corner                                 | at most 0.5  | 0.01821   | 0.03279              | 0.04169 | dB   | met           |
-| IMD3                         | high range, 6 dBm out, tones 5 MHz apart, model fitted on the extracted core, every corner                                       | at most -25  | -37.52    | -31.17               | -28.91  | dBc  | met           |
-| PAE 6 dB below P1dB          | high range, model fitted on the extracted core, every corner                                                                     | at least 10  | 13.17     | 15.12                | 15.12   | %    | met (stretch) |
-| **Coils**                    |                                                                                                                                  |              |           |                      |         |      |               |
-| Transformer loss             | coils alone, 2.44 GHz into 50 ohm, schematic, every corner                                                                       | at most 1.2  | 1.114     | 1.131                | 1.173   | dB   | met           |
-| Interstage winding Q         | coils alone, 2.44 GHz, differential, schematic, every corner                                                                     | 9.9 to 10.1  | 10        | 10                   | 10      |      | met           |
-| Primary winding Q            | coils alone, 2.44 GHz, differential, schematic, every corner                                                                     | 9.9 to 10.1  | 10        | 10                   | 10      |      | met           |
-| Secondary winding Q          | coils alone, 2.44 GHz, schematic, every corner                                                                                   | 9.9 to 10.1  | 10        | 10                   | 10      |      | met           |
+| Parameter                    | Conditions                                                                                                                       | Limit        | Min       | Typ                 | Max     | Unit | Result        |
+|------------------------------|----------------------------------------------------------------------------------------------------------------------------------|--------------|-----------|---------------------|---------|------|---------------|
+| **High range**               |                                                                                                                                  |              |           |                     |         |      |               |
+| Output power                 | -10 dBm available, after supply ramp, extracted core, tt                                                                         | at least 6   | 9.34      | 9.34                | 9.34    | dBm  | met           |
+| Output power                 | -10 dBm available, after supply ramp, extracted core, every corner                                                               | at least 6   | 7.18      | 9.34                | 12.65   | dBm  | met           |
+| Small-signal gain            | high range, transducer gain at the lowest drive, extracted core, every corner                                                    | at least 16  | 16.86     | 19.24               | 23.02   | dB   | met           |
+| Output P1dB                  | high range, extracted core, every corner                                                                                         | at least 13  | 14.7      | 16.81               | 17.43   | dBm  | met           |
+| PAE at P1dB                  | high range, extracted core, every corner                                                                                         | at least 12  | 31.07     | 34.95               | 34.95   | %    | met           |
+| **Low range**                |                                                                                                                                  |              |           |                     |         |      |               |
+| PAE at 6 dBm output          | low range, extracted core, every corner                                                                                          | at least 8   | 9.222     | 10.49               | 11.82   | %    | met           |
+| PAE at 6 dBm output          | low range, spot sweep, extracted core, tt, 8 mismatch samples, drive steps 10, first drive (dBm) -13                             | at least 8   | 10.44     | 10.44 to 10.56      | 10.56   | %    | met           |
+| PAE at 6 dBm output          | low range, spot sweep, extracted core, ss_hot, ff_hot, windings scaled by 0.9                                                    | at least 8   | 8.64      |                     | 9.191   | %    | met           |
+| PAE at 6 dBm output          | low range, spot sweep, extracted core, ss_hot, ff_hot, windings scaled by 1.1                                                    | at least 8   | 8.664     |                     | 9.064   | %    | met           |
+| **Stability**                |                                                                                                                                  |              |           |                     |         |      |               |
+| Rollett K                    | high range, least over 0.5 to 8 GHz, with package, extracted core, every corner                                                  | at least 1   | 6536      | 7805                | 8645    |      | met           |
+| Rollett K                    | low range, least over 0.5 to 8 GHz, with package, extracted core, every corner                                                   | at least 1   | 4838      | 7707                | 10031   |      | met           |
+| Magnitude of delta           | high range, largest over 0.5 to 8 GHz, with package, extracted core, every corner                                                | at most 1    | 0.111     | 0.111               | 0.1286  |      | met           |
+| Magnitude of delta           | low range, largest over 0.5 to 8 GHz, with package, extracted core, every corner                                                 | at most 1    | 0.1035    | 0.1035              | 0.122   |      | met           |
+| Common-mode ringing decay    | both ranges, 10 ns after a drain kick, with package, extracted core, every corner                                                | at least 20  | 55.87     | 60.75 to 82.11      | 82.77   | dB   | met           |
+| **Bias**                     |                                                                                                                                  |              |           |                     |         |      |               |
+| Quiescent current            | high range, vdd, no drive, extracted core, tt, 10 mismatch samples                                                               | at most 45   | 13.21     | 13.21 to 15.78      | 15.78   | mA   | met           |
+| Quiescent current            | low range, vdd, no drive, extracted core, tt                                                                                     | at most 10   | 3.936     | 3.936               | 3.936   | mA   | met (stretch) |
+| Auxiliary stage idle current | low range, no drive, extracted core, every corner                                                                                | at most 10   | 0.003146  | 0.008925            | 0.0188  | uA   | met           |
+| Auxiliary stage current      | low range, largest mean over one drive step, extracted core, every corner                                                        | -0.01 to 0.1 | 0.0001903 | 0.0008154           | 0.04279 | mA   | met           |
+| Auxiliary stage current      | low range, largest mean over one step, spot sweep, extracted core, tt, 8 mismatch samples, drive steps 10, first drive (dBm) -13 | -0.01 to 0.1 | 0.000411  | 0.000411 to 0.00131 | 0.00131 | mA   | met           |
+| Bias settling error          | both ranges, 1 us after a 1 us supply ramp, extracted core, every corner                                                         | at most 10   | 0.0004    | 0.0076 to 0.144     | 0.214   | mV   | met           |
+| Bias settling error          | both ranges, 1 us after range changes, extracted core, every corner                                                              | at most 10   | 0.0005    | 0.0154 to 0.099     | 0.1844  | mV   | met           |
+| **Stress**                   |                                                                                                                                  |              |           |                     |         |      |               |
+| nfet_01v8 voltage            | high range, any two terminals, whole drive sweep, extracted core, every corner                                                   | at most 1.8  | 1.457     | 1.535               | 1.572   | V    | met           |
+| nfet_01v8 voltage            | low range, any two terminals, whole drive sweep, extracted core, every corner                                                    | at most 1.8  | 1.323     | 1.406               | 1.474   | V    | met           |
+| g5v0d10v5 gate voltage       | high range, to drain or source, whole drive sweep, extracted core, every corner                                                  | at most 5.5  | 3.073     | 3.844               | 4.993   | V    | met           |
+| g5v0d10v5 gate voltage       | low range, to drain or source, whole drive sweep, extracted core, every corner                                                   | at most 5.5  | 3.434     | 3.78                | 4.38    | V    | met           |
+| Junction forward voltage     | high range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                  | at most 0.3  | 0.07668   | 0.1111              | 0.1517  | V    | met           |
+| Junction forward voltage     | low range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                   | at most 0.3  | 0         | 0                   | 0       | V    | met           |
+| **Model**                    |                                                                                                                                  |              |           |                     |         |      |               |
+| Output power error           | high range, CW transistor run at P1dB, model fitted on the extracted core, every corner                                          | at most 0.5  | 0.001471  | 0.04071             | 0.05663 | dB   | met           |
+| Output power error           | high range, CW transistor run 6 dB below the P1dB drive, model fitted on the extracted core, every corner                        | at most 0.5  | 0.002248  | 0.003638            | 0.02239 | dB   | met           |
+| Output power error           | low range, CW transistor run at -19 dBm, model fitted on the extracted core, every corner                                        | at most 0.5  | 0.006872  | 0.006872            | 0.0159  | dB   | met           |
+| Output power error           | low range, CW transistor run near 6 dBm output, model fitted on the extracted core, every corner                                 | at most 0.5  | 0.03663   | 0.04817             | 0.04964 | dB   | met           |
+| IMD3                         | high range, 6 dBm out, tones 5 MHz apart, model fitted on the extracted core, every corner                                       | at most -25  | -37.68    | -31.21              | -29.14  | dBc  | met           |
+| PAE 6 dB below P1dB          | high range, model fitted on the extracted core, every corner                                                                     | at least 10  | 12.9      | 14.88               | 14.88   | %    | met (stretch) |
+| **Coils**                    |                                                                                                                                  |              |           |                     |         |      |               |
+| Transformer loss             | coils alone, 2.44 GHz into 50 ohm, schematic, every corner                                                                       | at most 1.2  | 1.114     | 1.131               | 1.173   | dB   | met           |
+| Interstage winding Q         | coils alone, 2.44 GHz, differential, schematic, every corner                                                                     | 9.9 to 10.1  | 10        | 10                  | 10      |      | met           |
+| Primary winding Q            | coils alone, 2.44 GHz, differential, schematic, every corner                                                                     | 9.9 to 10.1  | 10        | 10                  | 10      |      | met           |
+| Secondary winding Q          | coils alone, 2.44 GHz, schematic, every corner                                                                                   | 9.9 to 10.1  | 10        | 10                  | 10      |      | met           |
 
 ## 5 Plots
 
-The drive sweeps of both ranges and the model against its fit points are shown below, with the drawn core.
+The drive sweeps of both ranges and the model against its fit points are shown below.
 
 ![Figure 1](datasheet/sweep_high.png)
 
-*Figure 1. Output power, transducer gain and PAE against available input power at 2.44 GHz, high range, at tt, ss_hot, ss_cold, ff_cold, ff_hot. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 60d811a.*
+*Figure 1. Output power, transducer gain and PAE against available input power at 2.44 GHz, high range, at tt, ss_hot, ss_cold, ff_cold, ff_hot. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml in .ci/run on a fresh clone, commit a58051b.*
 
 ![Figure 2](datasheet/sweep_low.png)
 
-*Figure 2. Output power, transducer gain and PAE against available input power at 2.44 GHz, low range, at tt, ss_hot, ss_cold, ff_cold, ff_hot. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml, commit 60d811a.*
+*Figure 2. Output power, transducer gain and PAE against available input power at 2.44 GHz, low range, at tt, ss_hot, ss_cold, ff_cold, ff_hot. Sweep testbench on the extracted core, from signoff run signoff/ustra.toml in .ci/run on a fresh clone, commit a58051b.*
 
 ![Figure 3](datasheet/amam_high.png)
 
-*Figure 3. Transducer gain and output phase against available input power, high range. Lines are the model run from the tables of the model bench, circles the transistor points that the tables were fitted on (extracted core), and stars the CW transistor check at the P1dB drive. Corners tt, ss_hot, ss_cold, ff_cold, ff_hot, from signoff run signoff/ustra.toml, commit 60d811a.*
-
-![Figure 4](layout_core.png)
-
-*Figure 4. The drawn core (ustra_driver, ustra_main, ustra_aux and ustra_replica), built by make layout and pictured from its GDS.*
+*Figure 3. Transducer gain and output phase against available input power, high range. Lines are the model run from the tables of the model bench, circles the transistor points that the tables were fitted on (extracted core), and stars the CW transistor check at the P1dB drive. Corners tt, ss_hot, ss_cold, ff_cold, ff_hot, from signoff run signoff/ustra.toml in .ci/run on a fresh clone, commit a58051b.*
 
 ## 6 IMD3
 
 The table compares the IMD3 of the model with that of the transistors, high range, at 6 dBm total output with two
-tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml, commit 60d811a. The difference is the model's IMD3 less the
+tones 5 MHz apart. The model figures are the row imd3_high of signoff run signoff/ustra.toml in .ci/run on a fresh clone, commit a58051b. The difference is the model's IMD3 less the
 transistors'.
 
-| Corner  | Model (dBc) | Transistors (dBc) | Difference (dB) | Transistor view | Transistor run                                             |
-|---------|-------------|-------------------|-----------------|-----------------|------------------------------------------------------------|
-| tt      | -31.17      | -31.05            | -0.12           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
-| ss_hot  | -30.16      | -30.22            | +0.06           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
-| ss_cold | -28.91      | -28.65            | -0.26           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
-| ff_cold | -30.95      | -30.37            | -0.58           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
-| ff_hot  | -37.52      | -37.52            | -0.00           | extracted core  | make imd3 on a fresh clone at commit 60d811a on 2026-12-23 |
+| Corner  | Model (dBc) | Transistors (dBc) | Difference (dB) | Transistor view | Transistor run                                                |
+|---------|-------------|-------------------|-----------------|-----------------|---------------------------------------------------------------|
+| tt      | -31.21      | -30.71            | -0.50           | extracted core  | make imd3 in the working tree at commit 74da66c on 2026-12-23 |
+| ss_hot  | -30.39      | -30.33            | -0.06           | extracted core  | make imd3 in the working tree at commit 74da66c on 2026-12-23 |
+| ss_cold | -29.14      | -28.95            | -0.19           | extracted core  | make imd3 in the working tree at commit 74da66c on 2026-12-23 |
+| ff_cold | -31         | -30.13            | -0.87           | extracted core  | make imd3 in the working tree at commit 74da66c on 2026-12-23 |
+| ff_hot  | -37.68      | -37.06            | -0.62           | extracted core  | make imd3 in the working tree at commit 74da66c on 2026-12-23 |
+
+## 7 Layout
+
+ustra_core holds every block but the windings in one drawn cell of 640.2 by 362.3 um (0.232 mm2). The
+driver, the main stage and the auxiliary stage stand on one axis, with the replica beside the main stage, the bias
+generator and its routing channel to the west and the supply bank to the east. The interstage coil attaches to
+drv_p and drv_n on the south edge and the combining transformer to pa_p and pa_n on the north edge, each pair
+mirrored about the stage axis. The auxiliary stage stands on its own substrate region (SKY130 layer 81/53), so
+vss_aux stays apart from vss inside the core and must be joined to it at the pad. The pins of the LEF abstract
+that make layout writes are listed below, placed from the lower-left corner of the cell.
+
+| Pin       | Layer | Edge  | x (um)         | y (um)         |
+|-----------|-------|-------|----------------|----------------|
+| `rfin_p`  | met4  | south | 307.5 to 308.3 | 0.0 to 17.9    |
+| `rfin_n`  | met4  | south | 368.1 to 368.9 | 0.0 to 17.9    |
+| `drv_p`   | met5  | south | 250.2 to 255.7 | 0.0 to 72.0    |
+| `drv_n`   | met5  | south | 420.7 to 426.2 | 0.0 to 72.0    |
+| `pa_p`    | met5  | north | 222.2 to 232.2 | 358.3 to 362.3 |
+| `pa_n`    | met5  | north | 444.2 to 454.2 | 358.3 to 362.3 |
+| `range`   | met4  | west  | 0.0 to 3.2     | 47.8 to 49.8   |
+| `vdd`     | met4  | north | 84.2 to 456.6  | 359.3 to 362.3 |
+| `vccd`    | met4  | west  | 0.0 to 4.6     | 66.3 to 68.3   |
+| `vss`     | met5  | south | 182.2 to 202.2 | 0.0 to 27.7    |
+| `vss_aux` | met5  | north | 335.2 to 341.2 | 326.3 to 362.3 |
+
+The extraction is capacitance only, so the resistance of the ground straps is not simulated. The table gives
+the estimated DC drop from the centre of each common-source array to its pin at the high-range P1dB drive, from
+the sheet resistance of the straps and the stage currents of signoff run signoff/ustra.toml in .ci/run on a fresh clone, commit a58051b, at the corner of the largest current. Each
+main-stage side carries half of the main stage's source current, the primary's current less the auxiliary
+stage's.
+
+| Path                                                                | Resistance (ohm) | Current (mA) | Drop (mV) | Corner |
+|---------------------------------------------------------------------|------------------|--------------|-----------|--------|
+| main stage, p side, to the south vss pin of the west trunk          | 0.680            | 13.29        | 9.041     | ff_hot |
+| main stage, n side, to the south vss pin of the supply bank's strap | 0.760            | 13.29        | 10.1      | ff_hot |
+| auxiliary stage, both sides, to vss_aux on the north edge           | 0.287            | 11.32        | 3.253     | ff_hot |
+
+![Figure 4](layout_core.png)
+
+*Figure 4. The assembled core ustra_core, built by make layout and pictured from its GDS by layout/picture.py: bias generator and channel to the west, driver, main and auxiliary stages on the axis, supply bank to the east.*
