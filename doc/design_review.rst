@@ -324,7 +324,7 @@ unless it says otherwise.
        is its own pin in the LEF.
      - lvs of ustra_core; own row aux_current_split of ustra_core.toml, the
        auxiliary idle current at vss_aux in the high range over that of the
-       leaf extraction (0.986 to 1.006 over the corners).
+       leaf extraction (0.990 to 1.010 over the corners, CI run at a58051b).
    * - E4
      - The replica was a child of ustra_bias but is drawn beside the main
        array, so no configuration could hold the planned hierarchy.
