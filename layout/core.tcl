@@ -744,6 +744,17 @@ proc sink {name k} {
     tap A vss [strap $name $k $y] $y low
 }
 
+# dummy with both contacts on vss (an nMOS, no bus) or on its row's bus (a
+# pMOS), and its gate tied to them
+proc shorted_dummy {name side ring bus} {
+    foreach k {0 1} {
+        if {$bus eq ""} {sink $name $k} else {strap $name $k $bus}
+    }
+    set bar [gate_strip $name $side [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
+    ties $name {0 1} $bar
+    ties $name {0 1} $ring
+}
+
 # ring line below (-1) or above (1) a member
 proc ring_line {name side} {
     lassign $::mos($name) x y width
@@ -1054,12 +1065,7 @@ proc bias {} {
         set x [member nfet_g5v0d10v5 $name $x $n_edge 1 $w 2 $nf viagb 100]
         set low_ring [ring_line $name -1]
         if {$drain eq "dummy"} {
-            foreach k {0 1} {
-                sink $name $k
-            }
-            set bar [gate_strip $name -1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
-            ties $name {0 1} $bar
-            ties $name {0 1} $low_ring
+            shorted_dummy $name -1 $low_ring ""
             continue
         }
         terminal $name {0 2} $n_join
@@ -1088,12 +1094,7 @@ proc bias {} {
         set drains [span 0 $nf 2]
         set sources [span 1 $nf 2]
         if {$drain eq "dummy"} {
-            foreach k {0 1} {
-                sink $name $k
-            }
-            set bar [gate_strip $name -1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
-            ties $name {0 1} $bar
-            ties $name {0 1} $low_ring
+            shorted_dummy $name -1 $low_ring ""
             continue
         }
         terminal $name $drains $n_join
@@ -1250,11 +1251,7 @@ proc bias {} {
         set sources [span 0 $nf 2]
         set drains [span 1 $nf 2]
         if {$drain eq "dummy"} {
-            strap $name 0 $bus_low
-            strap $name 1 $bus_low
-            set bar [gate_strip $name 1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
-            ties $name {0 1} $bar
-            ties $name {0 1} $top_ring
+            shorted_dummy $name 1 $top_ring $bus_low
             continue
         }
         foreach k $sources {strap $name $k $bus_low}
@@ -1348,11 +1345,7 @@ proc bias {} {
         set drains [span 0 $nf 2]
         set sources [span 1 $nf 2]
         if {$drain eq "dummy"} {
-            strap $name 0 $bus_high
-            strap $name 1 $bus_high
-            set bar [gate_strip $name -1 [expr {[contact $name 0] - 0.16}] [expr {[contact $name 1] + 0.16}]]
-            ties $name {0 1} $bar
-            ties $name {0 1} $low_ring
+            shorted_dummy $name -1 $low_ring $bus_high
             continue
         }
         foreach k $sources {strap $name $k $bus_high}
