@@ -314,7 +314,8 @@ unless it says otherwise.
        and in the bias generator's drawing), rebuilt by make extracted.
      - The faults of ustra.toml on the assembled core: aux_bias_short,
        main_bias_on_aux and bias_taps_swapped_low_range caught;
-       bias_taps_swapped and aux_ladder_width listed misses.
+       bias_taps_swapped and aux_ladder_width listed misses. The
+       ladder-width patch is caught in core.toml by bias_vg_aux_high.
    * - E3
      - In one flat extraction every guard ring meets the substrate, which
        shorts vss_aux to vss.

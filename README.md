@@ -90,11 +90,13 @@ misses. In bias_taps_swapped the main and auxiliary stages exchange their
 gate biases, which only exchanges their names, since the two stages are
 the same circuit. In aux_ladder_width the upper resistor of the auxiliary
 gate ladder is written and drawn at twice its width, which takes the
-model's IMD3 at 6 dBm to -25.48 dBc at ss_cold, 0.48 dB inside the limit.
+model's IMD3 at 6 dBm to -25.48 dBc at ss_cold, 0.48 dB inside the limit;
+the same slip is caught in `signoff/core.toml` by the bias generator's own
+row bias_vg_aux_high.
 The faults aux_bias_short, main_bias_on_aux and bias_taps_swapped_low_range
 were caught, each patched into both the schematic and the drawing.
 `signoff run signoff/core.toml` (every drawn block alone, with the layout
-fault dc_block_quarter) and `signoff run signoff/ustra_core.toml` (the
+fault dc_block_quarter and the ladder-width slip) and `signoff run signoff/ustra_core.toml` (the
 assembled core with its LEF abstract, its row aux_current_split and the
 layout fault aux_cascode_on_main) end in `SIGNOFF PASS`. Outside sign-off,
 `make crossings` holds every row at the four crossing corners
