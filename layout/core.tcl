@@ -1577,7 +1577,8 @@ proc assembly {} {
     put ustra_main    xmain    0 $main_y
     put ustra_aux     xaux     0 $aux_y
     put ustra_replica xreplica $replica_x $replica_y
-    load ustra_core
+    put ustra_supply  xsupply  $supply_x 0
+    set supply_east [expr {$supply_x + [lindex $::pin(ustra_supply,vss) 2]}]
     set ::flip 1
 
     # auxiliary substrate, apart from vss
@@ -1633,15 +1634,14 @@ proc assembly {} {
     rect metal4 40.0 133.0 93.4 134.6
     rect via4 40.4 133.2 51.6 134.4
     rect via4 91.0 133.2 93.0 134.4
-    rect metal5 90.5 132.9 [expr {$supply_x + 12.0}] 134.7
+    rect metal5 90.5 132.9 $supply_east 134.7
 
     # vss bands over the driver and main vss buses, out to both trunks
-    set east [expr {$supply_x + 12.0}]
-    rect metal4 $trunk 34.9 $east 37.0
+    rect metal4 $trunk 34.9 $supply_east 37.0
     rect via3 -59.5 35.1 59.5 36.8
     rect via4 [expr {$trunk + 0.4}] 35.3 [expr {$trunk_east - 0.4}] 36.6
     set y [expr {$main_y + 73.3}]
-    rect metal4 $trunk $y $east [expr {$y + 3.4}]
+    rect metal4 $trunk $y $supply_east [expr {$y + 3.4}]
     rect via3 -93.0 [expr {$y + 0.2}] 93.0 [expr {$y + 3.2}]
 
     # The main stage returns its source current along the band to the west
@@ -1718,24 +1718,21 @@ proc assembly {} {
     set nets {vg_drv vtail vcas_drv load_on vg_main vcas_main vg_aux vcas_aux
               drive_foot cascode_main_source cascode_drive_source cascode_aux_source}
     set bias_east [expr {$channel - 1.5 * [llength $nets] - 3.0}]
-    if {[llength [info procs bias]]} {
-        load ustra_bias
-        select top cell
-        lassign [box values] bx1 by1 bx2 by2
-        set bias_x [expr {$bias_east - $bx2 * 0.005}]
-        set bias_y [expr {$top_y - $by2 * 0.005}]
-        put ustra_bias xbias $bias_x $bias_y
-        load ustra_core
+    load ustra_bias
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set bias_x [expr {$bias_east - $bx2 * 0.005}]
+    set bias_y [expr {$top_y - $by2 * 0.005}]
+    put ustra_bias xbias $bias_x $bias_y
 
-        # range and vccd on the west edge, vss rail to the trunk
-        foreach net {range vccd} port {7 9} {
-            lassign $::pin(ustra_bias,$net) px1 py1 px2 py2
-            tag $net metal4 [expr {$bias_x + ($px1 + $px2) / 2.0}] [expr {$bias_y + ($py1 + $py2) / 2.0}] $port
-        }
-        lassign $::pin(ustra_bias,vss) px1 py1 px2 py2
-        rect metal4 [expr {$bias_x + $px2 - 2.0}] [expr {$bias_y + $py1}] [expr {$trunk + $trunk_w}] [expr {$bias_y + $py2}]
-        rect via4 [expr {$trunk + 0.4}] [expr {$bias_y + $py1 + 0.4}] [expr {$trunk + $trunk_w - 0.4}] [expr {$bias_y + $py2 - 0.4}]
+    # range and vccd on the west edge, vss rail to the trunk
+    foreach net {range vccd} port {7 9} {
+        lassign $::pin(ustra_bias,$net) px1 py1 px2 py2
+        tag $net metal4 [expr {$bias_x + ($px1 + $px2) / 2.0}] [expr {$bias_y + ($py1 + $py2) / 2.0}] $port
     }
+    lassign $::pin(ustra_bias,vss) px1 py1 px2 py2
+    rect metal4 [expr {$bias_x + $px2 - 2.0}] [expr {$bias_y + $py1}] $trunk_east [expr {$bias_y + $py2}]
+    rect via4 [expr {$trunk + 0.4}] [expr {$bias_y + $py1 + 0.4}] [expr {$trunk_east - 0.4}] [expr {$bias_y + $py2 - 0.4}]
 
     # channel, one metal3 vertical a net, metal4 runs east to each load and
     # west to the bias generator's pad
@@ -1749,13 +1746,11 @@ proc assembly {} {
             via via3 $x $y
             lappend ys $y
         }
-        if {[info exists ::pin(ustra_bias,$net)]} {
-            lassign $::pin(ustra_bias,$net) px1 py1 px2 py2
-            set y [expr {$bias_y + ($py1 + $py2) / 2.0}]
-            rect metal4 [expr {$bias_x + $px1}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-            via via3 $x $y
-            lappend ys $y
-        }
+        lassign $::pin(ustra_bias,$net) px1 py1 px2 py2
+        set y [expr {$bias_y + ($py1 + $py2) / 2.0}]
+        rect metal4 [expr {$bias_x + $px1}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        via via3 $x $y
+        lappend ys $y
         set ys [lsort -real $ys]
         rect metal3 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
         set x [expr {$x - 1.5}]
@@ -1767,11 +1762,8 @@ proc assembly {} {
     rect metal5 118.0 320.0 [expr {$supply_x + 2.0}] $top_y
     tag vdd metal4 -60.0 [expr {$top_y - 1.5}] 8
 
-    # supply bank, its west straps the east vss trunk and the vdd feed
-    if {[llength [info procs supply]]} {
-        put ustra_supply xsupply $supply_x 0
-        tag vss metal4 [expr {$supply_x + 6.0}] 0.5
-    }
+    # vss pin on the supply bank's strap, the east trunk
+    tag vss metal4 [expr {($supply_x + $supply_east) / 2.0}] 0.5
 
     # abstract for the integrator, every shape but the pins hidden
     select top cell

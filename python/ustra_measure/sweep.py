@@ -176,7 +176,10 @@ def report(steps, blocks):
         lines.append("step: " + " ".join(f"{number(value):>10}" for value in values))
 
     # Figures
-    pae_p1db = None if result.position is None else value_at_position(efficiency, result.position)
+    def at_p1db(values):
+        return None if result.position is None else value_at_position(values, result.position)
+
+    pae_p1db = at_p1db(efficiency)
     no_p1db = (f"the gain never fell {COMPRESSION_DB:g} dB below the small-signal gain "
                f"(largest drop {number(result.largest_drop_db)} dB)")
     no_target = f"the output never reached {TARGET_DBM:g} dBm (psat {number(result.psat_dbm)} dBm)"
@@ -191,8 +194,7 @@ def report(steps, blocks):
     ]
     for name in blocks:
         currents = [step.block_ma[name] for step in steps]
-        at_p1db = None if result.position is None else value_at_position(currents, result.position)
-        figures.append((f"i_{name}_p1db_ma", at_p1db, no_p1db))
+        figures.append((f"i_{name}_p1db_ma", at_p1db(currents), no_p1db))
         figures.append((f"i_{name}_6dbm_ma", value_at_output(pout, currents, TARGET_DBM), no_target))
         figures.append((f"i_{name}_peak_ma", max(currents), None))
 
