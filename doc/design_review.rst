@@ -344,6 +344,13 @@ unless it says otherwise.
        simulation time of the assembled core). No row moved to another
        bench.
      - The CI wall time in the closing note.
+   * - S1
+     - A 10 ns vdd edge or +11 dBm available takes nfet_01v8 devices past
+       1.8 V, unbounded in the documents.
+     - moderate
+     - Datasheet and README conditions: vdd edges 1 us or slower, at most
+       +5 dBm available.
+     - Not simulated by any bench.
 
 2 Changes since the plan
 ------------------------

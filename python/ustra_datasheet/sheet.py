@@ -37,6 +37,12 @@ and is lossless.
 
 {conditions}
 
+The vdd ramp and the input power bound the use of the IP. A faster vdd edge is coupled through the DC blocks onto
+the power-stage gates, and a 10 ns edge takes their nfet_01v8 devices past the 1.8 V rating. At +11 dBm available
+the driver's nfet_01v8 input pair exceeds its 1.8 V rating. The testbenches hold vdd or ramp it up in 1 us, and
+none of them runs a faster edge or a vdd fall. The stress rows are measured over the drive sweep, which
+ends at +5 dBm available.
+
 The sign-off corners are listed below.
 
 {corners}
@@ -124,9 +130,9 @@ PARAMETERS = {
     "spot.i_aux_peak_ma":        ("Bias",       "Auxiliary stage current",      "largest mean over one step, spot sweep"),
     "quiescent.settle_mv":       ("Bias",       "Bias settling error",          "1 us after a 1 us supply ramp"),
     "quiescent.range_settle_mv": ("Bias",       "Bias settling error",          "1 us after range changes"),
-    "sweep.vmax_nfet_v":         ("Stress",     "nfet_01v8 voltage",            "any two terminals, whole drive sweep"),
-    "sweep.vmax_g5v0d10v5_v":    ("Stress",     "g5v0d10v5 gate voltage",       "to drain or source, whole drive sweep"),
-    "sweep.vfwd_junction_v":     ("Stress",     "Junction forward voltage",     "any diffusion of the drawn devices, whole drive sweep"),
+    "sweep.vmax_nfet_v":         ("Stress",     "nfet_01v8 voltage",            "any two terminals, drive sweep to +5 dBm available"),
+    "sweep.vmax_g5v0d10v5_v":    ("Stress",     "g5v0d10v5 gate voltage",       "to drain or source, drive sweep to +5 dBm available"),
+    "sweep.vfwd_junction_v":     ("Stress",     "Junction forward voltage",     "any diffusion of the drawn devices, drive sweep to +5 dBm available"),
     "model.error_db":            ("Model",      "Output power error",           "high range, CW transistor run at P1dB"),
     "model.error_backoff_db":    ("Model",      "Output power error",           "high range, CW transistor run 6 dB below the P1dB drive"),
     "model.error_small_db":      ("Model",      "Output power error",           "low range, CW transistor run at -19 dBm"),
@@ -236,10 +242,12 @@ def datasheet(ports, corners, package, loads, pdk, lines, run, plots, layout, im
 
     conditions = [["Carrier frequency", "2.44 GHz"],
                   ["vdd", f"{span('vdd', volts)} V"],
+                  ["vdd ramp", "rise and fall in 1 us or slower"],
                   ["vccd", f"{span('vccd', volts)} V"],
                   ["Temperature", f"{span('temp', number)} C"],
                   ["Load", "50 ohm at rfout"],
                   ["Source", "50 ohm, through the bench balun to 100 ohm differential"],
+                  ["Input power", "at most +5 dBm available"],
                   ["Package", f"{number(package[0] * 1e9)} nH and {number(package[1])} ohm in series with "
                               "each of vdd and vss, in the stability and common-mode testbenches"],
                   ["Drain load", f"{number(loads['tt'][0])} ohm in parallel per drain at tt "

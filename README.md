@@ -55,6 +55,12 @@ common-mode kick testbenches add a package model of one bond wire of 1 nH
 and 0.1 ohm on vdd and one on vss (`benches/bench_package.spice`), with the
 drive referred to the die ground and the supply and load on the board.
 
+The supply vdd must rise and fall in 1 us or slower, and the input power
+must stay at or below +5 dBm available, where the drive sweep ends. A faster
+vdd edge is coupled through the DC blocks onto the power-stage gates, and a
+10 ns edge takes their nfet_01v8 devices past the 1.8 V rating. At +11 dBm
+available the driver's nfet_01v8 input pair exceeds its 1.8 V rating.
+
 ## 4 Results
 
 The table below gives the binding rows of the specification with their

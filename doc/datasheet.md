@@ -41,13 +41,21 @@ and is lossless.
 |-------------------|----------------------------------------------------------------------------------------------------------------------------------|
 | Carrier frequency | 2.44 GHz                                                                                                                         |
 | vdd               | 3.0 to 3.6 V                                                                                                                     |
+| vdd ramp          | rise and fall in 1 us or slower                                                                                                  |
 | vccd              | 1.62 to 1.98 V                                                                                                                   |
 | Temperature       | -40 to 85 C                                                                                                                      |
 | Load              | 50 ohm at rfout                                                                                                                  |
 | Source            | 50 ohm, through the bench balun to 100 ohm differential                                                                          |
+| Input power       | at most +5 dBm available                                                                                                         |
 | Package           | 1 nH and 0.1 ohm in series with each of vdd and vss, in the stability and common-mode testbenches                                |
 | Drain load        | 107.5 ohm in parallel per drain at tt (98.17 to 120.2 ohm over the corners), tuned by 1.034 pF of drain capacitance, coils alone |
 | PDK               | SKY130 (sky130A), open_pdks 1.0.493                                                                                              |
+
+The vdd ramp and the input power bound the use of the IP. A faster vdd edge is coupled through the DC blocks onto
+the power-stage gates, and a 10 ns edge takes their nfet_01v8 devices past the 1.8 V rating. At +11 dBm available
+the driver's nfet_01v8 input pair exceeds its 1.8 V rating. The testbenches hold vdd or ramp it up in 1 us, and
+none of them runs a faster edge or a vdd fall. The stress rows are measured over the drive sweep, which
+ends at +5 dBm available.
 
 The sign-off corners are listed below.
 
@@ -97,12 +105,12 @@ for gate to drain as well.
 | Bias settling error          | both ranges, 1 us after a 1 us supply ramp, extracted core, every corner                                                         | at most 10   | 0.0004    | 0.0076 to 0.144     | 0.214   | mV   | met           |
 | Bias settling error          | both ranges, 1 us after range changes, extracted core, every corner                                                              | at most 10   | 0.0005    | 0.0154 to 0.099     | 0.1844  | mV   | met           |
 | **Stress**                   |                                                                                                                                  |              |           |                     |         |      |               |
-| nfet_01v8 voltage            | high range, any two terminals, whole drive sweep, extracted core, every corner                                                   | at most 1.8  | 1.457     | 1.535               | 1.572   | V    | met           |
-| nfet_01v8 voltage            | low range, any two terminals, whole drive sweep, extracted core, every corner                                                    | at most 1.8  | 1.323     | 1.406               | 1.474   | V    | met           |
-| g5v0d10v5 gate voltage       | high range, to drain or source, whole drive sweep, extracted core, every corner                                                  | at most 5.5  | 3.073     | 3.844               | 4.993   | V    | met           |
-| g5v0d10v5 gate voltage       | low range, to drain or source, whole drive sweep, extracted core, every corner                                                   | at most 5.5  | 3.434     | 3.78                | 4.38    | V    | met           |
-| Junction forward voltage     | high range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                  | at most 0.3  | 0.07668   | 0.1111              | 0.1517  | V    | met           |
-| Junction forward voltage     | low range, any diffusion of the drawn devices, whole drive sweep, extracted core, every corner                                   | at most 0.3  | 0         | 0                   | 0       | V    | met           |
+| nfet_01v8 voltage            | high range, any two terminals, drive sweep to +5 dBm available, extracted core, every corner                                     | at most 1.8  | 1.457     | 1.535               | 1.572   | V    | met           |
+| nfet_01v8 voltage            | low range, any two terminals, drive sweep to +5 dBm available, extracted core, every corner                                      | at most 1.8  | 1.323     | 1.406               | 1.474   | V    | met           |
+| g5v0d10v5 gate voltage       | high range, to drain or source, drive sweep to +5 dBm available, extracted core, every corner                                    | at most 5.5  | 3.073     | 3.844               | 4.993   | V    | met           |
+| g5v0d10v5 gate voltage       | low range, to drain or source, drive sweep to +5 dBm available, extracted core, every corner                                     | at most 5.5  | 3.434     | 3.78                | 4.38    | V    | met           |
+| Junction forward voltage     | high range, any diffusion of the drawn devices, drive sweep to +5 dBm available, extracted core, every corner                    | at most 0.3  | 0.07668   | 0.1111              | 0.1517  | V    | met           |
+| Junction forward voltage     | low range, any diffusion of the drawn devices, drive sweep to +5 dBm available, extracted core, every corner                     | at most 0.3  | 0         | 0                   | 0       | V    | met           |
 | **Model**                    |                                                                                                                                  |              |           |                     |         |      |               |
 | Output power error           | high range, CW transistor run at P1dB, model fitted on the extracted core, every corner                                          | at most 0.5  | 0.001471  | 0.04071             | 0.05663 | dB   | met           |
 | Output power error           | high range, CW transistor run 6 dB below the P1dB drive, model fitted on the extracted core, every corner                        | at most 0.5  | 0.002248  | 0.003638            | 0.02239 | dB   | met           |
